@@ -1,0 +1,119 @@
+Design review
+=============
+
+This table holds every failing case found so far in the gusset design. The O, L and B rows come from the first design review, which looked at ordinary operation, at limits and mode changes, and at the CI budget. The R rows are six further cases from a second reading of the design, in which nothing was simulated. Each row gives the case, its severity, the fix the design now carries (or the reason it has none) and the test or sign-off run that covers it. A row stays after its fix lands, so that the last column always names the check that would fail if the case came back. Where the covering part is not built yet, the cell says so and gives its key in ``signoff/pending``, which CI prints on every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - O1
+     - A write to any word leaves the write bitlines floating. No slice joined the WBL and WBL_B of the four interleaved columns to the WD and WD_B pins, and the predecoder row sat between those pins and the array, so array LVS fails.
+     - high
+     - ``gus_rmux4`` joins the four write bitline pairs above it and brings them out on WD and WD_B. The predecoders are placed under the wordline-driver column, which leaves only data pins on the bottom edge of the array.
+     - Array LVS and a write and read-back bench on the array. Not built yet (``brief:release1:gus_rmux4``, ``brief:release1:rf16x8``).
+   * - O2
+     - The CPL three-way AND in each wordline driver needs WSEL_B as well as WSEL, and the driver had no pin for it.
+     - medium
+     - ``gus_wldrv`` takes WSEL_B from P_B[r] of the write row predecoder, and (WSEL, WSEL_B) is declared a legal complementary pair.
+     - Logic check of ``gus_wldrv``. Not built yet (``brief:release1:gus_wldrv``).
+   * - O3
+     - RWL and WWL of every row have to cross the row-end tap, and the predecode lines have to cross the corner tap, but the tap slice only had VDD and VSS.
+     - medium
+     - The tap comes in three variants (``gus_tap_row``, ``gus_tap_column``, ``gus_tap_corner``). The row-end and corner variants carry plain feed-throughs on the template's wordline and predecode tracks, and their LEF includes them. The template has predecode, select and data track keys.
+     - drc, lvs and lef of the three tap variants in ``signoff/slices.toml``. Array LVS, which sees the feed-throughs connect, is not built yet (``brief:release1:rf16x8``).
+   * - O4
+     - The build wrote ``lef/`` and ``verilog/`` in place, so the rebuilt check compared every file with itself. The Verilog was also written before its Liberty existed.
+     - medium
+     - Every view is built under ``build/``, and ``lef/`` holds committed copies whose first line names the generator. The Verilog is to be written from ``build/lib`` after characterisation, and the rebuilt check is to compare ``lef/``, ``liberty/`` and ``verilog/`` with ``build/``.
+     - Partly covered. ``gusset build`` writes its views under ``build/``. The rebuilt entries and the planted stale LEF come with the characteriser (``brief:char:rebuilt``, ``brief:fault:stale_lef``).
+   * - O5
+     - The tap slices have no signal pin, so the logic and arcs checks have nothing to judge on them.
+     - low
+     - Every tap variant gets a ``bench``, a ``reason`` and a binding spec row for its well and substrate ties, and is left out of characterisation.
+     - Tap spec rows in ``signoff/slices.toml``. Not written yet (``brief:bench:gus_tap_ties``).
+   * - L1
+     - With WE low the write bitlines still carried WD. A strike on a wordline-driver node, its CPL AND or WE pulses one WWL[r][j], and all eight bits of that word take WD.
+     - high
+     - WBL and WBL_B are parked high whenever no write is under way. The bit cell's access devices are sized so that a WWL pulse on parked bitlines cannot pull a low node past the trip point. The bitline drive and the wordline enable come from two separate write-enable flip-flops placed apart (see R3).
+     - Spec row of ``gus_bit1r1w`` in ``signoff/slices.toml`` with ``benches/bit_parked.sp``. It holds WBL = WBL_B = VDD, pulses WWL high for 5 ns and checks that each stored value survives, at tt, ss and ff, at -40 C and 125 C. ``benches/run_parked.py`` repeats it at sf and fs. Words corrupted per strike come with the release 3 strike list (``brief:release3:strike_list``).
+   * - L2
+     - At ff and -40 C the write pulse ends on the same clock edge that launches the next WA and WD. The old word can take the new data, or a word can be written in a cycle with we low.
+     - high
+     - WE and WE_B are clocks of the array's timing model, so WA, WA_B, WD and WD_B get hold arcs to the fall of WE, and the block flow repairs hold at ff.
+     - Hold slack of the block at ff and the write-race bench of back-to-back writes to different words at ff and -40 C. Not built yet (``brief:model:rf16x8``, ``brief:release1:regfile``, ``brief:bench:regfile_write_race``).
+   * - L3
+     - Guard-bar contacts are drawn at 0.34 um, so one missing contact leaves a 0.68 um gap that the first rule still accepted. A missing end contact changes no distance between neighbours at all.
+     - medium-high
+     - The template bounds the centre distance of neighbouring contacts on a bar (``guard_ring_contact_pitch``) below twice the drawn pitch, and the distance from each bar end to the centre of its last contact (``guard_ring_end_contact``), so any single missing contact breaks a limit.
+     - The independent checker and its two fault patches, one dropping an inner contact and one dropping the last contact of a bar. Not built yet (``brief:check:hardening``, ``brief:fault:guard_contact_inner``, ``brief:fault:guard_contact_end``).
+   * - L4
+     - A read of the word being written in the same cycle had no timing arc. The bit cell's Liberty had no path from WWL or WBL to the read bitlines, so ``write_timing_model`` could build no WE-to-RD arc.
+     - medium
+     - The bit cell's Liberty gets transparent-latch arcs from WWL and from WBL to RBL and RBL_B while RWL is high. WE is a clock of the array model, and its WE-to-RD arc is compared with ngspice on the extracted array.
+     - Not built yet. The Liberty arcs come with the characteriser (``brief:char:gus_bit1r1w``), the model and its comparison with the array (``brief:model:rf16x8``, ``brief:compare:rf16x8_we_rd``), and the write-through bench with the block (``brief:bench:regfile_write_through``).
+   * - L5
+     - With the pitch one grid step under the least that fits, z3 has to refute every order and flip. It ran into its rlimit and answered unknown instead of unsat.
+     - medium
+     - The model carries sound redundant bounds: the least diffusion length of each row less the most sharing possible, the track count of each layer against the pitch, and broken mirror symmetry. z3 is pinned and runs with a fixed seed and an rlimit, and unknown or a hit limit is a failure.
+     - The solver's pytest case one 5 nm step under the least bit pitch, which records its rlimit count, a second case in which a tiny rlimit gives unknown and must fail, and the ``pitch_too_small`` fault in ``signoff/slices.toml``.
+   * - B1
+     - Characterising 51 arcs on 7 by 7 grids with setup and hold searches is about 3,900 runs a corner. A 40-transistor chain took 6.7 s for 20 ns of simulated time with the PSP models, so a ten-minute budget cannot hold.
+     - high
+     - The characteriser is timed on the bit cell first. Its grids cover only the slews and loads a slice meets in the array, with few points, every point of an arc runs in one ngspice process, and the CI budget is set from that measurement.
+     - Characterisation wall time in the CI budget table of ``README.md``. Not measured yet (``brief:char:gus_bit1r1w``).
+   * - B2
+     - ``signoff`` re-simulates every arc at three corners and steps through every input vector (128 for the wordline driver, 256 for the read mux), each for several microseconds of simulated time.
+     - high
+     - Complementary inputs and one-hot selects are declared with ``legal``, which limits the vectors to the legal ones. Fault entries name CHECK:ITEM, so a fault runs one item only. The budget is set from a measured run.
+     - The row for ``signoff run signoff/slices.toml`` in the CI budget table. The ``legal`` declarations come with the CPL slices (``brief:release1:gus_predec2to4``, ``brief:release1:gus_wldrv``, ``brief:release1:gus_rmux4``).
+   * - B3
+     - The extracted array has about 2,700 transistors, and a 2,088-transistor deck with the PSP models took 13 minutes for 20 ns on one thread. Whole-array benches at three corners, a setup search or an address sweep cannot fit in CI.
+     - high
+     - Array benches in CI use windows of a few nanoseconds. The address sweep is a study outside CI, and its committed result names the command that produced it.
+     - The CI budget table and the measured times of the array benches. Not built yet (``brief:release1:rf16x8``, ``brief:study:address_sweep``).
+   * - B4
+     - A 5.28 by 5.04 um bit cell is 26.6 um2 a bit for the core alone, and with the periphery the macro comes to 43 to 50 um2 a bit, above the 40 um2 a bit first stated.
+     - medium
+     - The predecoder row is gone (O1). The macro area is a goal bounded at 50 um2 a bit (6,400 um2), and 40 um2 a bit remains the aim.
+     - The area goal of the array configuration. It comes with the array (``brief:goal:rf16x8_area``).
+   * - B5
+     - The wordline-driver column has to pass 22 predecode and select lines upward, and no track was reserved for them.
+     - medium
+     - The template fixes 22 feed-through tracks on Metal4 in that column (``predecode_tracks``). The solver treats them as blocked, and the area estimate counts them.
+     - drc and lvs of ``gus_wldrv`` and array LVS. Not built yet (``brief:release1:gus_wldrv``, ``brief:release1:rf16x8``).
+   * - R1
+     - At ss, 1.08 V and -40 C the pass devices are slowest, while the standard cells that drive WD slow down less. WWL can then fall after WD has moved on to the next write's data, and the word just written takes it. No corner times this, because hold uses ff, slow setup uses 125 C and the -40 C rows check levels only. The read path has the same gap.
+     - high
+     - The characteriser must add a Liberty corner at ss, 1.08 V and -40 C, the block must be timed there for both setup and hold, and the write-race bench must run there too.
+     - Not built yet (``brief:review:R1_ss_cold_corner``).
+   * - R2
+     - After a write, an idle cycle at another address can open that word while WE falls and hold buffers keep the old data on WD. The planned bench always writes next, which overwrites the damage before it is read, and the array model's WA hold arc is never compared with simulation.
+     - high
+     - The write bench must follow writes with idle cycles at other addresses and then read back all 16 words. The array model's WA and WD hold to WE must be compared with ngspice at one point.
+     - Not built yet (``brief:review:R2_idle_after_write``).
+   * - R3
+     - Both write-enable copies register the same ``we`` with the same clock and reset, so synthesis can merge them (or one flip-flop with two buffers can stand for both). An upset of that one flip-flop with we low then pulses WE and unparks WD together, and the word at waddr takes wdata. Every listed check passes on the merged netlist.
+     - high
+     - The block must instantiate two flip-flops with keep attributes and fixed placements a stated distance apart. A check on the final netlist and DEF must show that both exist, that they drive separate paths and that they are that far apart.
+     - Not built yet (``brief:review:R3_write_enable_copies``).
+   * - R4
+     - In the DICE, one strike that raises a low node at its off pMOS drain and lowers the next, high node at its off nMOS drain can flip the cell (for example X0 and X1 when the cell holds 0 1 0 1). The order X0 X1 X2 X3 places these opposite-valued neighbours side by side, while the solver, the checker and the charge study count only X0/X2 and X1/X3.
+     - high if the simulation confirms it
+     - Pending the pair-strike simulation in ``doc/dice_pairs.rst``.
+     - Pending the pair-strike simulation in ``doc/dice_pairs.rst``.
+   * - R5
+     - A reset in the middle of a write clears WA to word 0 while WE stays high until the next rising clock edge. Word 0 opens and can take the write data or the reset value of WD before WD parks. The race is not a clocked path, and no bench asserts reset during a write.
+     - medium
+     - Reset must leave every stored word intact. Only the two write-enable flip-flops are reset, never WA or WD, and a block bench asserts rst_n while WE is high and then checks every other word.
+     - Not built yet (``brief:review:R5_reset_mid_write``).
+   * - R6
+     - Nothing showed that a stray WWL pulse on parked bitlines leaves the cell unchanged. Access devices enlarged until writes pass at the slow corners can let such a pulse flip the cell at fs and 125 C, and the logic runs never apply both bitlines high.
+     - high
+     - The parked-bitline bench of L1 holds WWL high for 5 ns, a full low half of the 10 ns clock, and the access devices are sized against it.
+     - The parked-bitline spec row and ``benches/run_parked.py`` of L1.

@@ -1,0 +1,5 @@
+* decimal comma in a width
+.subckt bad A Y VDD VSS
+
+mp Y A VDD VDD sg13_lv_pmos w=0,6u l=0.13u
+.ends bad

@@ -1,0 +1,4 @@
+* .ends names another cell
+.subckt inv A Y VDD VSS
+mp Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+.ends buf

@@ -1,0 +1,4 @@
+* area parameter the reader does not take
+.subckt bad A Y VDD VSS
+mp Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.1p
+.ends bad

@@ -1,0 +1,5 @@
+* an include the reader cannot follow
+.include other.spice
+.subckt bad A Y VDD VSS
+mp Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+.ends bad

@@ -1,0 +1,4 @@
+[straps]
+value = "Metal6"
+unit = "layer"
+reason = "A reason for the test case."

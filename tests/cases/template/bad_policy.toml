@@ -1,0 +1,4 @@
+[tap_policy]
+value = "rings"
+unit = "text"
+reason = "A reason for the test case."

@@ -1,0 +1,10 @@
+[bit_pitch]
+value = 5.28
+unit = "um"
+reason = "A reason for the test case."
+
+[bitlines]
+value = "Metal2"
+unit = "layer"
+tracks = { WBL = 0.72, WBL_B = 5.285, RBL = 1.68, RBL_B = 3.60 }
+reason = "A reason for the test case."

@@ -1,0 +1,4 @@
+[node_spacing]
+value = true
+unit = "um"
+reason = "A reason for the test case."

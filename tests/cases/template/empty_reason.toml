@@ -1,0 +1,4 @@
+[node_spacing]
+value = 2.0
+unit = "um"
+reason = ""

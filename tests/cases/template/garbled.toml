@@ -1,0 +1,4 @@
+[bit_pitch]
+value = 5.28
+unit = "um
+reason = "An unterminated string."

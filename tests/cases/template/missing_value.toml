@@ -1,0 +1,3 @@
+[bit_pitch]
+unit = "um"
+reason = "A reason for the test case."

@@ -1,0 +1,1 @@
+bit_pitch = 5.28
