@@ -41,7 +41,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - With WE low the write bitlines still carried WD. A strike on a wordline-driver node, its CPL AND or WE pulses one WWL[r][j], and all eight bits of that word take WD.
      - high
      - WBL and WBL_B are parked high whenever no write is under way. The bit cell's access devices are sized so that a WWL pulse on parked bitlines cannot pull a low node past the trip point. The bitline drive and the wordline enable come from two separate write-enable flip-flops placed apart (see R3).
-     - Spec row of ``gus_bit1r1w`` in ``signoff/slices.toml`` with ``benches/bit_parked.sp``. It holds WBL = WBL_B = VDD, pulses WWL high for 5 ns and checks that each stored value survives, at tt, ss and ff, at -40 C and 125 C. ``benches/run_parked.py`` repeats it at sf and fs. Words corrupted per strike come with the release 3 strike list (``brief:release3:strike_list``).
+     - Spec row of ``gus_bit1r1w`` in ``signoff/slices.toml`` with ``benches/bit_parked.sp``. It holds WBL = WBL_B = VDD, pulses WWL high for 5 ns and checks that each stored value survives, at tt, ss and ff, at -40 C and 125 C. ``benches/run_parked.py`` repeats it at sf and fs. Both pass on the schematic; the rows on the extracted cell wait for the layout (``slices:spec:bit_parked_*``). Words corrupted per strike come with the release 3 strike list (``brief:release3:strike_list``).
    * - L2
      - At ff and -40 C the write pulse ends on the same clock edge that launches the next WA and WD. The old word can take the new data, or a word can be written in a cycle with we low.
      - high
@@ -61,7 +61,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - With the pitch one grid step under the least that fits, z3 has to refute every order and flip. It ran into its rlimit and answered unknown instead of unsat.
      - medium
      - The model carries sound redundant bounds: the least diffusion length of each row less the most sharing possible, the track count of each layer against the pitch, and broken mirror symmetry. z3 is pinned and runs with a fixed seed and an rlimit, and unknown or a hit limit is a failure.
-     - The solver's pytest case one 5 nm step under the least bit pitch, which records its rlimit count, a second case in which a tiny rlimit gives unknown and must fail, and the ``pitch_too_small`` fault in ``signoff/slices.toml``.
+     - ``tests/test_solve.py``: a small inverter fits at its least pitch of 1.02 um (a hand count of the row) and is unsat one 5 nm step under it, in a fresh process whose rlimit count is recorded, and a tiny rlimit gives unknown, which fails. The bit cell's own case and the ``pitch_too_small`` fault wait for a bit cell that fits (``brief:fault:pitch_too_small``).
    * - B1
      - Characterising 51 arcs on 7 by 7 grids with setup and hold searches is about 3,900 runs a corner. A 40-transistor chain took 6.7 s for 20 ns of simulated time with the PSP models, so a ten-minute budget cannot hold.
      - high
@@ -103,10 +103,10 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - The block must instantiate two flip-flops with keep attributes and fixed placements a stated distance apart. A check on the final netlist and DEF must show that both exist, that they drive separate paths and that they are that far apart.
      - Not built yet (``brief:review:R3_write_enable_copies``).
    * - R4
-     - In the DICE, one strike that raises a low node at its off pMOS drain and lowers the next, high node at its off nMOS drain can flip the cell (for example X0 and X1 when the cell holds 0 1 0 1). The order X0 X1 X2 X3 places these opposite-valued neighbours side by side, while the solver, the checker and the charge study count only X0/X2 and X1/X3.
-     - high if the simulation confirms it
-     - Pending the pair-strike simulation in ``doc/dice_pairs.rst``.
-     - Pending the pair-strike simulation in ``doc/dice_pairs.rst``.
+     - In the DICE, one strike that raises a low node at its off pMOS drain and lowers the next, high node at its off nMOS drain can flip the cell (for example X0 and X1 when the cell holds 0 1 0 1). The order X0 X1 X2 X3 places these opposite-valued neighbours side by side, while the plan counted only X0/X2 and X1/X3.
+     - high
+     - The case holds: at tt the pMOS drain of Xi with the nMOS drain of X(i+1) flips the cell with 3.3 to 3.7 fC, less than X0/X2 or X1/X3 need (``doc/dice_pairs.rst``). The placer's sensitive pairs now include these four pairs beside X0/X2 and X1/X3. The reverse order did not flip the cell up to 100 fC and needs no spacing.
+     - ``tests/test_solve.py`` (the placer's pair list). The checker's measurement (``brief:checker:case4_pairs``) and the charge study (``brief:study:case4_pairs``) are not built yet, and neither is the bit cell's layout (``brief:release1:gus_bit1r1w_layout``).
    * - R5
      - A reset in the middle of a write clears WA to word 0 while WE stays high until the next rising clock edge. Word 0 opens and can take the write data or the reset value of WD before WD parks. The race is not a clocked path, and no bench asserts reset during a write.
      - medium
@@ -116,4 +116,4 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - Nothing showed that a stray WWL pulse on parked bitlines leaves the cell unchanged. Access devices enlarged until writes pass at the slow corners can let such a pulse flip the cell at fs and 125 C, and the logic runs never apply both bitlines high.
      - high
      - The parked-bitline bench of L1 holds WWL high for 5 ns, a full low half of the 10 ns clock, and the access devices are sized against it.
-     - The parked-bitline spec row and ``benches/run_parked.py`` of L1.
+     - The parked-bitline spec rows and ``benches/run_parked.py`` of L1. On the schematic every row holds at tt, ss and ff (``signoff sim signoff/slices.toml bit_parked --schematic``) and the runner holds at sf and fs (``benches/run_parked.py --schematic``); on the extracted cell they wait for the layout (``slices:spec:bit_parked_*``).

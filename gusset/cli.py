@@ -49,7 +49,7 @@ def build(cell_name, template_path="templates/sg13g2.toml", root=".", pitch=None
                 print(f"{cell_name}: unsat at pitch {model.width * rules.grid:.3f} um "
                       f"(rlimit count {model.rlimit_used})")
             return summary
-        draw.draw_solution(solution, kit, rules, template, gds)
+        draw.draw_solution(solution, kit, rules, template, gds, cell.ports)
         summary["result"] = "sat"
     directions = cell.directions or {port: "B" for port in cell.ports}
     lef.write_lef(gds, cell_name, lef_path, directions, f"schematic {schematic}")

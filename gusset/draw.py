@@ -101,7 +101,7 @@ def guard_bars(canvas, rules, template, width, height, bottom=True, top=True):
     return centres
 
 
-def draw_solution(solution, kit, rules, template, out_path):
+def draw_solution(solution, kit, rules, template, out_path, ports, edge_slice=None):
     r = rules
     sol = solution
     canvas = Canvas(kit, sol.cell, r.grid)
@@ -115,8 +115,8 @@ def draw_solution(solution, kit, rules, template, out_path):
     # wells and implants
     p_rows = [row for row in sol.rows if row["kind"] == "p"]
     if p_rows:
-        nwell = round(template.edge("nwell_edge", sol.cell) / r.grid)
-        psd = round(template.edge("psd_edge", sol.cell) / r.grid)
+        nwell = round(template.edge("nwell_edge", edge_slice or sol.cell) / r.grid)
+        psd = round(template.edge("psd_edge", edge_slice or sol.cell) / r.grid)
         p_row = p_rows[0]
         n_top = max([row["y"] + row["width"] for row in sol.rows if row["kind"] == "n"], default=0)
         if not (n_top + r.nw_nact <= nwell <= p_row["y"] - r.nw_pact):
@@ -186,17 +186,28 @@ def draw_solution(solution, kit, rules, template, out_path):
     # trunks, vias and wordlines
     bitlines = template.tracks("bitlines")
     half_m2 = r.m2_width // 2
+    labelled = {"VDD", "VSS"} | {wire["net"] for wire in sol.m3 if wire.get("pin")}
     for trunk in sol.trunks:
         canvas.box("Metal2", trunk["x"] - half_m2, trunk["lo"], trunk["x"] - half_m2 + r.m2_width, trunk["hi"])
-        if trunk["net"] in bitlines or trunk["net"] == "WWL":
+        if trunk["net"] in ports and trunk["net"] not in labelled:
             canvas.pin("Metal2", trunk["net"], trunk["x"] - half_m2, trunk["lo"],
                        trunk["x"] - half_m2 + r.m2_width, trunk["hi"])
+            labelled.add(trunk["net"])
+    for branch in sol.branches:
+        if branch["net"] in ports and branch["net"] not in labelled:
+            y = branch["y"]
+            canvas.pin("Metal1", branch["net"], branch["lo"], y - r.wire // 2, branch["hi"], y - r.wire // 2 + r.wire)
+            labelled.add(branch["net"])
+    missing = [net for net in ports if net not in labelled]
+    if missing:
+        raise DrawError(f"{sol.cell}: no shape to label for port {', '.join(missing)}")
     for x, y, _ in sol.vias1:
         canvas.square("Via1", x, y, r.v1)
     for wire in sol.m3:
         m3 = r.m2_width
         canvas.box("Metal3", wire["x0"], wire["y"] - m3 // 2, wire["x1"], wire["y"] - m3 // 2 + m3)
-        canvas.pin("Metal3", wire["net"], wire["x0"], wire["y"] - m3 // 2, wire["x1"], wire["y"] - m3 // 2 + m3)
+        if wire.get("pin"):
+            canvas.pin("Metal3", wire["net"], wire["x0"], wire["y"] - m3 // 2, wire["x1"], wire["y"] - m3 // 2 + m3)
     for x, y, _ in sol.vias2:
         canvas.square("Via2", x, y, r.v1)
 

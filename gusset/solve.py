@@ -336,9 +336,10 @@ class SliceModel:
                 s.add(z3.Implies(share[k], right[k] == left[k + 1]))
                 is_internal = z3.Or([right[k] == i for i in internal]) if internal else z3.BoolVal(False)
                 s.add(plain[k] == z3.And(share[k], is_internal))
-                step = z3.If(plain[k], r.plain_region,
-                             z3.If(share[k], r.contact_region, 2 * r.end_region + r.act_space))
-                s.add(x[k + 1] == x[k] + length[k] + step)
+                step = z3.If(plain[k], r.plain_region, r.contact_region)
+                s.add(z3.Implies(share[k], x[k + 1] == x[k] + length[k] + step))
+                s.add(z3.Implies(z3.Not(share[k]),
+                                 x[k + 1] >= x[k] + length[k] + 2 * r.end_region + r.act_space))
             margin = (r.act_space + 1) // 2
             s.add(x[0] >= margin + r.end_region)
             s.add(x[n - 1] + length[n - 1] + r.end_region + margin <= self.width)
@@ -738,9 +739,13 @@ class SliceModel:
         r = self.rules
 
         def val(expr):
+            if isinstance(expr, int):
+                return expr
             return m.eval(expr, model_completion=True).as_long()
 
         def truth(expr):
+            if isinstance(expr, bool):
+                return expr
             return z3.is_true(m.eval(expr, model_completion=True))
 
         names = self.nets

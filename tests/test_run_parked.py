@@ -53,17 +53,17 @@ def test_figure_without_state():
 # parser
 
 def test_parse_good_log():
-    values = run_parked.parse((CASES / "fs_125.log").read_text(), NAMES, "fs_125.log")
+    values = run_parked.parse((CASES / "fs_125.txt").read_text(), NAMES, "fs_125.txt")
     assert values == {"hold_d0": 1.199988, "hold_d1": 1.199988, "low_d0": 0.227303, "low_d1": 0.227303}
-    assert run_parked.read_run((CASES / "fs_125.log").read_text(), NAMES, 125, "fs_125.log") == values
+    assert run_parked.read_run((CASES / "fs_125.txt").read_text(), NAMES, 125, "fs_125.txt") == values
 
 
 @pytest.mark.parametrize("case, words", [
-    ("missing_figure.log", "no line 'hold_d1 = number'"),
-    ("garbled.log", "hold_d0 = '1.19c' is not a number"),
-    ("failed_measure.log", "ngspice: Error: measure  hold_d1"),
-    ("aborted.log", "Timestep too small"),
-    ("empty.log", "empty ngspice output"),
+    ("missing_figure.txt", "no line 'hold_d1 = number'"),
+    ("garbled.txt", "hold_d0 = '1.19c' is not a number"),
+    ("failed_measure.txt", "ngspice: Error: measure  hold_d1"),
+    ("aborted.txt", "Timestep too small"),
+    ("empty.txt", "empty ngspice output"),
 ])
 def test_parse_refuses(case, words):
     with pytest.raises(ParkedError, match=words.replace("(", r"\(").replace(")", r"\)")) as caught:
@@ -72,8 +72,8 @@ def test_parse_refuses(case, words):
 
 
 def test_run_at_other_temperature():
-    with pytest.raises(ParkedError, match="hot_run.log: ran at 27 C, not 125 C"):
-        run_parked.read_run((CASES / "hot_run.log").read_text(), NAMES, 125, "hot_run.log")
+    with pytest.raises(ParkedError, match="hot_run.txt: ran at 27 C, not 125 C"):
+        run_parked.read_run((CASES / "hot_run.txt").read_text(), NAMES, 125, "hot_run.txt")
 
 
 # verdict
