@@ -4,7 +4,7 @@ GUSSET ?= .venv/bin/gusset
 TEMPLATE ?= templates/sg13g2.toml
 SLICES := gus_tap_row gus_tap_column gus_tap_corner gus_bit1r1w
 
-.PHONY: all slices check test signoff pending clean
+.PHONY: all slices views check test signoff pending clean
 
 all: slices
 
@@ -15,6 +15,10 @@ slices:
 	@for cell in $(SLICES); do \
 	  $(GUSSET) build $$cell --template $(TEMPLATE) || echo "$$cell: not built, see build/solve/$$cell.json"; \
 	done
+
+# committed copies of the built LEF views
+views: slices
+	@for lef in build/lef/*.lef; do cp $$lef lef/; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -37,6 +37,10 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 | `.ci/run` | the CI entry point |
 | `build/` | everything the build writes, never committed |
 
+## Status
+
+The three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated and pass drc, lvs, pex and lef in `signoff run signoff/slices.toml`. The bit cell's circuit is sized and its parked-bitline bench passes on the schematic, but the z3 model finds no placement and routing of it at 5.28 by 5.04 um: `gusset build gus_bit1r1w` ends unsat (rlimit count about 40 million), so the bit cell has no layout yet and its sign-off rows stand in `signoff/pending`. In one run outside CI, a small inverter (`tests/cases/solve/inv.spice`) placed, routed and drawn by the same code passed `signoff run --only drc,lvs`, so the drawing is not what stops the bit cell; CI does not repeat that run. The bit cell's width, height and area from the sign-off report and the least bit pitch the solver accepts are not known yet.
+
 ## Open items
 
 `signoff/pending` is the one list of what is not met yet. Each row is a key and a plain reason. Keys such as `slices:logic:gus_bit1r1w` name sign-off items that are known to fail, and keys starting with `brief:` name parts of the design that are not built yet. CI prints the whole file on every run. A sign-off run whose failures are all on the list ends in SIGNOFF OPEN, which is not a sign-off, and no release is cut while the list holds a row.
@@ -47,12 +51,12 @@ CI must finish within 60 minutes on a machine with two cores. Simulation with th
 
 | step | budget on two cores | measured wall time | cores | run that measured it |
 |---|---|---|---|---|
-| installs | 2 min | not run yet | | |
-| unit tests and solver proofs | 3 min | not run yet | | |
-| build and extract every slice and the array | 4 min | not run yet | | |
+| installs | 2 min | 13 s | 1 | `.ci/run` on a clean clone, 8-core session machine |
+| unit tests and solver proofs | 3 min | 3 s | 1 | the same run (`pytest -q tests`, 215 tests) |
+| build and extract every slice and the array | 4 min | 45 s (taps under 1 s, the bit cell's z3 solve 44.7 s to unsat); no extraction, because the bit cell has no layout | 1 | `gusset build` in the same clone |
 | characterise four slices at three corners | 12 min | not run yet | | |
 | array timing model | 1 min | not run yet | | |
-| `signoff run signoff/slices.toml`, with faults | 12 min | not run yet | | |
+| `signoff run signoff/slices.toml`, with faults | 12 min | 8.9 s wall, 16.9 s of CPU (three taps judged, no fault listed yet) | 8 available | `signoff run` in the same clone |
 | `signoff run signoff/rf16x8.toml`, with short-window benches | 12 min | not run yet | | |
 | OpenROAD flow of the block | 6 min | not run yet | | |
 | `signoff run signoff/regfile.toml` | 8 min | not run yet | | |
