@@ -2,8 +2,9 @@
 
 Devices sit in horizontal diffusion rows with vertical poly. z3 picks each row's
 device order, flips and diffusion sharing, and routes every net as M1 branches on
-channel tracks joined by one vertical M2 trunk. All lengths are integers in kit
-grid steps, so a model is exact and a result is repeatable.
+channel tracks joined by a vertical M2 trunk, or by two trunks tied on Metal3.
+All lengths are integers in kit grid steps, so a model is exact and a result is
+repeatable.
 """
 
 import math
@@ -242,8 +243,6 @@ class SliceModel:
         self.solver = z3.Solver()
         self.solver.set("random_seed", SEED)
         self.solver.set("rlimit", rlimit)
-        self.redundant = []
-        self.skip = set()
         self._layout_rows()
 
     # vertical plan
@@ -348,8 +347,7 @@ class SliceModel:
             total_gate = sum(_um(r, d.l) for d in devices)
             shares = sum(z3.If(b, 1, 0) for b in share)
             least = total_gate + 2 * r.end_region + 2 * margin + (n - 1) * r.plain_region
-            self.redundant.append(least <= self.width)
-            s.add(self.width >= least)
+            s.add(z3.BoolVal(self.width >= least))
             s.add(x[n - 1] - x[0] >= total_gate - length[n - 1]
                   + r.plain_region * shares + (n - 1 - shares) * (2 * r.end_region + r.act_space)
                   - (n - 1) * 0)
@@ -432,8 +430,6 @@ class SliceModel:
         wordlines = self.template.tracks("wordlines")
         taken = {_um(r, y) for y in wordlines.values()}
         m3_pitch = r.m2_width + r.m2_space
-        self.m3_tracks = [y for y in range(m3_pitch // 2 + 1, self.height - m3_pitch // 2, 1)
-                          if False]
         count = self.height // _um(r, 0.42)
         step = self.height // count
         self.m3_tracks = [step // 2 + k * step for k in range(count)]
@@ -565,12 +561,6 @@ class SliceModel:
         terms = self.terminals
         space = r.m1_space
         half_stub = r.m1_width // 2
-        poly_half = r.poly_pad // 2
-        gate_half = 0
-        row_index = {row.name: i for i, row in enumerate(self.rows)}
-
-        def track_of(t):
-            return t.track
 
         for a, ta in enumerate(terms):
             la, ha = self.branch[a]
@@ -582,32 +572,28 @@ class SliceModel:
                 differ = ta.net != tb.net
 
                 # branches on one track keep their spacing
-                if "branch" not in self.skip:
-                  s.add(z3.Implies(z3.And(both, differ, ta.track == tb.track),
+                s.add(z3.Implies(z3.And(both, differ, ta.track == tb.track),
                                  z3.Or(ha + space <= lb, hb + space <= la)))
 
                 # poly stubs and pads of one row's gates going to one channel
                 if ta.kind == tb.kind == "gate" and ta.row == tb.row:
                     same_side = z3.And(both, self._side(ta) == self._side(tb))
                     dx = z3.If(ta.x >= tb.x, ta.x - tb.x, tb.x - ta.x)
-                    if "gate" not in self.skip:
-                        s.add(z3.Implies(same_side, dx >= r.poly_pad + r.gate_space))
+                    s.add(z3.Implies(same_side, dx >= r.poly_pad + r.gate_space))
 
                 # a diffusion stub crossing another net's branch
                 for stub, other, lo, hi in ((ta, tb, lb, hb), (tb, ta, la, ha)):
                     if stub.kind != "diff":
                         continue
                     crossing = self._crosses(stub, other)
-                    if "cross" not in self.skip:
-                      s.add(z3.Implies(z3.And(both, differ, crossing),
+                    s.add(z3.Implies(z3.And(both, differ, crossing),
                                      z3.Or(stub.x + half_stub + space <= lo, hi + space <= stub.x - half_stub)))
 
                 # stubs from the two sides of one channel
                 if ta.kind == tb.kind == "diff" and ta.row != tb.row:
                     dx = z3.If(ta.x >= tb.x, ta.x - tb.x, tb.x - ta.x)
                     meet = self._stubs_overlap(ta, tb)
-                    if "meet" not in self.skip:
-                      s.add(z3.Implies(z3.And(both, differ, meet), dx >= r.m1_width + space))
+                    s.add(z3.Implies(z3.And(both, differ, meet), dx >= r.m1_width + space))
 
         # trunks apart where they overlap in y
         keys = list(self.trunk_x)
@@ -639,7 +625,7 @@ class SliceModel:
 
         # redundant bound: trunks that cross the middle of the slice fit side by side
         full = [n for n in self.template.tracks("bitlines") if n in self.net_id]
-        self.redundant.append(len(full) * r.trunk_pitch <= self.width)
+        s.add(z3.BoolVal(len(full) * r.trunk_pitch <= self.width))
 
     def _join_span(self, i):
         reach = self.rules.via_reach
@@ -778,13 +764,11 @@ class SliceModel:
             rows.append(dict(name=row.name, kind=row.kind, y=row.y, width=row.width,
                              order=[d.name for d in order]))
         stubs, branches, vias1 = [], [], []
-        gate_index = 0
         for t, (lo, hi), rail in zip(self.terminals, self.branch, self.rail_stub):
             if not truth(t.exists):
                 continue
             net = names[val(t.net)]
             track = val(t.track)
-            x = val(t.x) if not isinstance(t.x, (int,)) else t.x
             x = m.eval(t.x, model_completion=True)
             x = x.as_long() if z3.is_int_value(x) else round(float(x.as_fraction()))
             entry = dict(row=t.row, x=x, net=net, track=track, kind=t.kind)
