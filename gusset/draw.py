@@ -160,7 +160,6 @@ def draw_solution(solution, kit, rules, template, out_path, ports, edge_slice=No
         canvas.square("Cont", centre, ty, r.cnt)
 
     # diffusion contacts and their stubs
-    rail = round(template.um("rail") / r.grid)
     cnt_half = r.cnt // 2
     for stub in sol.diff_stubs:
         row = rows[stub["row"]]
@@ -184,7 +183,6 @@ def draw_solution(solution, kit, rules, template, out_path, ports, edge_slice=No
         canvas.box("Metal1", branch["lo"], y - r.wire // 2, branch["hi"], y - r.wire // 2 + r.wire)
 
     # trunks, vias and wordlines
-    bitlines = template.tracks("bitlines")
     half_m2 = r.m2_width // 2
     labelled = {"VDD", "VSS"} | {wire["net"] for wire in sol.m3 if wire.get("pin")}
     for trunk in sol.trunks:
@@ -227,14 +225,6 @@ TAP_VARIANTS = {
     "gus_tap_column": "column",
     "gus_tap_corner": "corner",
 }
-
-
-def tap_ports(template, name):
-    """Ports of a tap slice: its supplies and the feed-throughs it carries."""
-    variant = TAP_VARIANTS[name]
-    if variant == "row":
-        return ["VDD", "VSS"] + sorted(template.tracks("wordlines"))
-    return ["VSS"]
 
 
 def draw_tap(kit, rules, template, name, out_path):

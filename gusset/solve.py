@@ -399,7 +399,6 @@ class SliceModel:
         r = self.rules
         s = self.solver
         tracks = self.tracks
-        track_y = [y for _, y in tracks]
         row_index = {row.name: i for i, row in enumerate(self.rows)}
         supply_rail = {"n": self.net_id.get("VSS"), "p": self.net_id.get("VDD")}
         self.rail_stub = []
@@ -640,7 +639,6 @@ class SliceModel:
 
     def _crosses(self, stub, other):
         """The stub's M1 runs past the track of the other terminal's branch."""
-        row = next(x for x in self.rows if x.name == stub.row)
         below, above = self.channel_of_row[stub.row]
         terms = []
         for i, (channel, y) in enumerate(self.tracks):
@@ -670,7 +668,6 @@ class SliceModel:
 
     def _hardening(self):
         """Sensitive diffusions at least the node spacing apart, and storage order."""
-        r = self.rules
         s = self.solver
         entries = []
         for row in self.rows:
