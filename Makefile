@@ -4,17 +4,19 @@ GUSSET ?= .venv/bin/gusset
 TEMPLATE ?= templates/sg13g2.toml
 SLICES := gus_tap_row gus_tap_column gus_tap_corner gus_bit1r1w
 
-.PHONY: all slices views check test signoff pending clean
+.PHONY: all slices place views check test signoff pending clean
 
 all: slices
 
-# a slice the solver refutes leaves build/solve/CELL.json saying so and no GDS;
-# the sign-off run then reports that cell against its pending rows
+# a slice without a layout is reported by the sign-off run against its pending rows
 slices:
-	@mkdir -p build/solve
 	@for cell in $(SLICES); do \
-	  $(GUSSET) build $$cell --template $(TEMPLATE) || echo "$$cell: not built, see build/solve/$$cell.json"; \
+	  $(GUSSET) build $$cell --template $(TEMPLATE) || echo "$$cell: not built"; \
 	done
+
+# the bit cell's rows at the template's size, with its floorplan; unsat or unknown fails
+place:
+	$(GUSSET) place gus_bit1r1w --template $(TEMPLATE)
 
 # committed copies of the built LEF views
 views: slices
@@ -30,7 +32,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: pending test signoff
+check: pending test place signoff
 
 clean:
 	rm -rf build

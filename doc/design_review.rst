@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found so far in the gusset design. The O, L and B rows come from the first design review, which looked at ordinary operation, at limits and mode changes, and at the CI budget. The R rows are six further cases from a second reading of the design, in which nothing was simulated. Each row gives the case, its severity, the fix the design now carries (or the reason it has none) and the test or sign-off run that covers it. A row stays after its fix lands, so that the last column always names the check that would fail if the case came back. Where the covering part is not built yet, the cell says so and gives its key in ``signoff/pending``, which CI prints on every run.
+This table holds every failing case found so far in the gusset design. The O, L and B rows come from the first design review, which looked at ordinary operation, at limits and mode changes, and at the CI budget. The R rows are six further cases from a second reading of the design, in which nothing was simulated. The G rows come from the review of the two-stage generator (a z3 placement stage and a CP-SAT routing stage), with G6 from a routing experiment after that review. Each row gives the case, its severity, the fix the design now carries (or the reason it has none) and the test or sign-off run that covers it. A row stays after its fix lands, so that the last column always names the check that would fail if the case came back. Where the covering part is not built yet, the cell says so and gives its key in ``signoff/pending``, which CI prints on every run.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - With the pitch one grid step under the least that fits, z3 has to refute every order and flip. It ran into its rlimit and answered unknown instead of unsat.
      - medium
      - The model carries sound redundant bounds: the least diffusion length of each row less the most sharing possible, the track count of each layer against the pitch, and broken mirror symmetry. z3 is pinned and runs with a fixed seed and an rlimit, and unknown or a hit limit is a failure.
-     - ``tests/test_solve.py``: a small inverter fits at its least pitch of 1.02 um (a hand count of the row) and is unsat one 5 nm step under it, in a fresh process whose rlimit count is recorded, and a tiny rlimit gives unknown, which fails. The bit cell's own case and the ``pitch_too_small`` fault wait for a bit cell that fits (``brief:fault:pitch_too_small``).
+     - ``tests/test_place.py``: a small inverter fits at its least pitch of 1.02 um (a count of the row) and is unsat one 5 nm step under it, and a tiny rlimit gives unknown, which fails. The bit cell is unsat at 4.585 um under the rules alone, in a fresh process that records its rlimit count, and fits at 4.59 um. The ``pitch_too_small`` fault of ``signoff/slices.toml`` runs the same proof.
    * - B1
      - Characterising 51 arcs on 7 by 7 grids with setup and hold searches is about 3,900 runs a corner. A 40-transistor chain took 6.7 s for 20 ns of simulated time with the PSP models, so a ten-minute budget cannot hold.
      - high
@@ -106,7 +106,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - In the DICE, one strike that raises a low node at its off pMOS drain and lowers the next, high node at its off nMOS drain can flip the cell (for example X0 and X1 when the cell holds 0 1 0 1). The order X0 X1 X2 X3 places these opposite-valued neighbours side by side, while the plan counted only X0/X2 and X1/X3.
      - high
      - The case holds: at tt the pMOS drain of Xi with the nMOS drain of X(i+1) flips the cell with 3.3 to 3.7 fC, less than X0/X2 or X1/X3 need (``doc/dice_pairs.rst``). The placer's sensitive pairs now include these four pairs beside X0/X2 and X1/X3. The reverse order did not flip the cell up to 100 fC and needs no spacing.
-     - ``tests/test_solve.py`` (the placer's pair list). The checker's measurement (``brief:checker:case4_pairs``) and the charge study (``brief:study:case4_pairs``) are not built yet, and neither is the bit cell's layout (``brief:release1:gus_bit1r1w_layout``).
+     - ``tests/test_place.py`` (the placer's pair list, and the bit cell's pair distances worked out again from its placed coordinates). The checker's measurement (``brief:checker:case4_pairs``) and the charge study (``brief:study:case4_pairs``) are not built yet, and the bit cell is placed but not routed yet (``brief:release1:gus_bit1r1w_layout``).
    * - R5
      - A reset in the middle of a write clears WA to word 0 while WE stays high until the next rising clock edge. Word 0 opens and can take the write data or the reset value of WD before WD parks. The race is not a clocked path, and no bench asserts reset during a write.
      - medium
@@ -117,3 +117,33 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - high
      - The parked-bitline bench of L1 holds WWL high for 5 ns, a full low half of the 10 ns clock, and the access devices are sized against it.
      - The parked-bitline spec rows and ``benches/run_parked.py`` of L1. On the schematic every row holds at tt, ss and ff (``signoff sim signoff/slices.toml bit_parked --schematic``) and the runner holds at sf and fs (``benches/run_parked.py --schematic``); on the extracted cell they wait for the layout (``slices:spec:bit_parked_*``).
+   * - G1
+     - The ``pitch_too_small`` patch sets a pitch of 5.275 um. A build that searched a list of sizes would never solve 5.275 um, or would take its unsat as a cue to try the next size, and exit 0, so the fault would not be caught. Counting a router give-up as "too small" would also pass off a hit limit as a proof.
+     - high
+     - ``gusset build`` solves exactly the template's size and fails on unsat, unknown or a hit limit. The size search is a separate command (``gusset place CELL --search``) that labels each size. The fault's command places the bit cell and must print "rows unsat".
+     - The ``pitch_too_small`` fault in ``signoff/slices.toml``, and ``tests/test_place.py`` (a build at a pitch whose rows are unsat fails, and a tiny rlimit fails). The test of a router give-up failing the build comes with the routing stage (``brief:release1:gus_bit1r1w_layout``).
+   * - G2
+     - A guard bar's last contact 0.15 um from the bar end puts the contacts of two abutted slices 0.30 um apart, 0.14 um of gap against Cnt.b = 0.18 um, in every abutment of the array.
+     - medium
+     - A bar that continues into a neighbour keeps its edge contact between 0.17 and 0.25 um from the slice edge. The tap slices draw it at 0.25 um.
+     - Abutment DRC of the array and a checker test of the edge distance. Not built yet (``brief:release1:rf16x8``, ``brief:check:hardening``).
+   * - G3
+     - The kit's LVS extracts one ntap1 or ptap1 for each connected tie region. The 32 bars of a row merge into one region whose perimeter is short of 32 schematic taps in parallel, so every slice passes alone and the array fails.
+     - high
+     - The tiler writes the array's schematic with one tap for each merged bar, its A and P computed from the bar width and the slice widths.
+     - Array LVS and a tiler unit test of the tap values. Not built yet (``brief:release1:rf16x8``).
+   * - G4
+     - A floorplan order that needs 5.28 um where the rules alone fit 4.80 um would make the unsat test refute 5.275 um, a pitch the rules allow, so the proof would test the floorplan.
+     - medium
+     - The unsat proof runs with ``--rules-only``, which drops the floorplan file and frees the bitline tracks, because removing constraints can only turn unsat into sat. The least pitch is reported both ways. Floorplan files hold placement constraints only, and their reader refuses any other key.
+     - ``tests/test_place.py`` and the ``pitch_too_small`` fault, both without the floorplan. The case is real for the bit cell: its rows fit from 4.59 um under the rules alone and from 5.13 um with its floorplan and the template's bitline tracks (README). ``tests/test_floorplan.py`` refuses unknown keys.
+   * - G5
+     - RWL is fixed on Metal3, and the shortest tree from a read gate is a stacked via whose Metal2 island is 0.058 um2 against Mn.d = 0.144 um2. No second net is involved, so no conflict between nets removes it, and DRC fails after a solved route.
+     - medium
+     - Each candidate tree is checked alone, with its final pads, for minimum area, same-net spacing and via end enclosure before the selection sees it.
+     - The router test with a lone stacked-via candidate and the bit cell's drc. Not built yet (``brief:review:G5_lone_candidate_check``).
+   * - G6
+     - At 5.28 by 5.04 um a negotiated-congestion router left 25 to 39 conflicted nodes on four placements, and CP-SAT choosing among its candidate trees never found a legal set. With the supply and bitline contacts taken as joined, the router finished.
+     - high
+     - Pin access of the fixed nets is part of the placement: every bitline contact sits under its Metal2 track, every VSS contact in the row next to the VSS rail and every VDD contact in the row next to the VDD rail, with a clear strap to the rail, and two gates of one net in neighbouring rows may share one poly line. CP-SAT is to solve the router's conflicted windows exactly, and the size list runs to 7.20 by 6.30 um.
+     - ``tests/test_place.py`` checks the bit cell's bitline contacts on the template's tracks and its supply contacts in the rail rows. The routed size search table and the bit cell's drc and lvs come with the routing stage (``brief:review:G6_routed_size_search``, ``brief:release1:gus_bit1r1w_layout``).

@@ -1,4 +1,4 @@
-"""Drawing of solved slices and tap slices with klayout.db."""
+"""Drawing of placed slices and tap slices with klayout.db."""
 
 import os
 import tempfile
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .solve import STORAGE
+from .place import STORAGE
 
 
 class DrawError(Exception):
@@ -101,120 +101,55 @@ def guard_bars(canvas, rules, template, width, height, bottom=True, top=True):
     return centres
 
 
-def draw_solution(solution, kit, rules, template, out_path, ports, edge_slice=None):
+def draw_placement(placement, kit, rules, template, out_path):
+    """Devices, poly contacts and their least Metal1 as placed, for looking at; no wire is routed."""
     r = rules
-    sol = solution
-    canvas = Canvas(kit, sol.cell, r.grid)
-    width, height = sol.width, sol.height
+    canvas = Canvas(kit, placement["cell"], r.grid)
+    width, height = placement["width"], placement["height"]
     canvas.box("prBoundary", 0, 0, width, height, "boundary")
     guard_bars(canvas, r, template, width, height)
-
-    rows = {row["name"]: row for row in sol.rows}
-    track_y = [y for _, y in sol.tracks]
+    rows = {row["slot"]: row for row in placement["rows"]}
 
     # wells and implants
-    p_rows = [row for row in sol.rows if row["kind"] == "p"]
-    if p_rows:
-        nwell = round(template.edge("nwell_edge", edge_slice or sol.cell) / r.grid)
-        psd = round(template.edge("psd_edge", edge_slice or sol.cell) / r.grid)
-        p_row = p_rows[0]
-        n_top = max([row["y"] + row["width"] for row in sol.rows if row["kind"] == "n"], default=0)
-        if not (n_top + r.nw_nact <= nwell <= p_row["y"] - r.nw_pact):
-            raise DrawError(f"{template.path}: nwell_edge: {nwell * r.grid:.3f} um for {sol.cell} must lie in "
-                            f"[{(n_top + r.nw_nact) * r.grid:.3f}, {(p_row['y'] - r.nw_pact) * r.grid:.3f}] um")
-        if not (n_top + r.psd_ngate <= psd <= p_row["y"] - r.psd_pgate):
-            raise DrawError(f"{template.path}: psd_edge: {psd * r.grid:.3f} um for {sol.cell} must lie in "
-                            f"[{(n_top + r.psd_ngate) * r.grid:.3f}, {(p_row['y'] - r.psd_pgate) * r.grid:.3f}] um")
-        guard = round(template.um("guard_ring_width") / r.grid)
-        canvas.box("NWell", -r.nw_tap, nwell, width + r.nw_tap, height + r.nw_tap)
-        canvas.box("pSD", -r.psd_pgate, psd, width + r.psd_pgate, height - guard - r.psd_nact)
+    if any(row["kind"] == "p" for row in rows.values()):
+        guard = placement["guard"]
+        canvas.box("NWell", -r.nw_tap, placement["nwell"], width + r.nw_tap, height + r.nw_tap)
+        canvas.box("pSD", -r.psd_pact, placement["psd"], width + r.psd_pact, height - guard - r.psd_ntap)
 
-    # diffusion
-    for row, spans in zip(sol.rows, sol.actives):
-        for x0, x1 in spans:
-            canvas.box("Activ", x0, row["y"], x1, row["y"] + row["width"])
+    for active in placement["actives"]:
+        row = rows[active["row"]]
+        canvas.box("Activ", active["x0"], row["y"], active["x1"], row["y"] + row["w"])
 
-    # gates with their stubs and contacts
-    by_device = sol.devices
-    gate_tracks = {}
-    for gate in sol.gates:
-        gate_tracks.setdefault(gate["row"], []).append(gate)
+    # gates, each with its poly contact, or one line for two gates
     half_pad = r.poly_pad // 2
-    for name, device in by_device.items():
+    for name, device in placement["devices"].items():
         row = rows[device["row"]]
+        pad = device["pad"]
         x0, x1 = device["x"], device["x"] + device["l"]
-        centre = (x0 + x1) // 2
-        landing = [g for g in gate_tracks.get(row["name"], []) if abs(g["x"] - centre) <= 1]
-        if len(landing) != 1:
-            raise DrawError(f"{sol.cell}: gate of {name} has {len(landing)} landings")
-        ty = track_y[landing[0]["track"]]
-        y0 = row["y"] - r.gate_ext
-        y1 = row["y"] + row["width"] + r.gate_ext
-        if ty > row["y"]:
-            y1 = max(y1, ty + half_pad)
+        y0, y1 = row["y"] - r.gate_ext, row["y"] + row["w"] + r.gate_ext
+        if pad["side"] == "above":
+            y1 = max(y1, pad["y"] + half_pad)
         else:
-            y0 = min(y0, ty - half_pad)
+            y0 = min(y0, pad["y"] - half_pad)
         canvas.box("GatPoly", x0, y0, x1, y1)
-        canvas.box("GatPoly", centre - half_pad, ty - half_pad, centre - half_pad + r.poly_pad,
-                   ty - half_pad + r.poly_pad)
-        canvas.square("Cont", centre, ty, r.cnt)
+        canvas.box("GatPoly", pad["x"] - half_pad, pad["y"] - half_pad, pad["x"] - half_pad + r.poly_pad,
+                   pad["y"] - half_pad + r.poly_pad)
+        if pad["line_to"] is None or pad["side"] == "above":
+            canvas.square("Cont", pad["x"], pad["y"], r.cnt)
+            hx, hy = r.pad_landing
+            canvas.box("Metal1", pad["x"] - hx, pad["y"] - hy, pad["x"] + hx, pad["y"] + hy)
 
-    # diffusion contacts and their stubs
-    cnt_half = r.cnt // 2
-    for stub in sol.diff_stubs:
-        row = rows[stub["row"]]
-        cy = row["y"] + row["width"] // 2
-        canvas.square("Cont", stub["x"], cy, r.cnt)
-        x0, x1 = stub["x"] - cnt_half, stub["x"] - cnt_half + r.m1_width
-        low, high = cy - cnt_half - r.m1_end, cy - cnt_half + r.cnt + r.m1_end
-        if stub["track"] == -1:
-            if row["kind"] == "n":
-                low = 0
-            else:
-                high = height
-        else:
-            ty = track_y[stub["track"]]
-            low, high = min(low, ty - r.wire // 2), max(high, ty + r.wire // 2)
-        canvas.box("Metal1", x0, low, x1, high)
-
-    # channel wires
-    for branch in sol.branches:
-        y = branch["y"]
-        canvas.box("Metal1", branch["lo"], y - r.wire // 2, branch["hi"], y - r.wire // 2 + r.wire)
-
-    # trunks, vias and wordlines
-    half_m2 = r.m2_width // 2
-    labelled = {"VDD", "VSS"} | {wire["net"] for wire in sol.m3 if wire.get("pin")}
-    for trunk in sol.trunks:
-        canvas.box("Metal2", trunk["x"] - half_m2, trunk["lo"], trunk["x"] - half_m2 + r.m2_width, trunk["hi"])
-        if trunk["net"] in ports and trunk["net"] not in labelled:
-            canvas.pin("Metal2", trunk["net"], trunk["x"] - half_m2, trunk["lo"],
-                       trunk["x"] - half_m2 + r.m2_width, trunk["hi"])
-            labelled.add(trunk["net"])
-    for branch in sol.branches:
-        if branch["net"] in ports and branch["net"] not in labelled:
-            y = branch["y"]
-            canvas.pin("Metal1", branch["net"], branch["lo"], y - r.wire // 2, branch["hi"], y - r.wire // 2 + r.wire)
-            labelled.add(branch["net"])
-    missing = [net for net in ports if net not in labelled]
-    if missing:
-        raise DrawError(f"{sol.cell}: no shape to label for port {', '.join(missing)}")
-    for x, y, _ in sol.vias1:
-        canvas.square("Via1", x, y, r.v1)
-    for wire in sol.m3:
-        m3 = r.m2_width
-        canvas.box("Metal3", wire["x0"], wire["y"] - m3 // 2, wire["x1"], wire["y"] - m3 // 2 + m3)
-        if wire.get("pin"):
-            canvas.pin("Metal3", wire["net"], wire["x0"], wire["y"] - m3 // 2, wire["x1"], wire["y"] - m3 // 2 + m3)
-    for x, y, _ in sol.vias2:
-        canvas.square("Via2", x, y, r.v1)
-
-    # storage node names for the hardening checker
-    for row, regions in zip(sol.rows, sol.regions):
-        for region in regions:
-            if region["net"] in STORAGE:
-                cx = (region["x0"] + region["x1"]) // 2
-                canvas.text("TEXT", "drawing", region["net"], cx, row["y"] + row["width"] // 2)
+    # diffusion contacts with their least Metal1
+    for region in placement["regions"]:
+        if region["contact"] is None:
+            continue
+        row = rows[region["row"]]
+        cy = row["y"] + row["w"] // 2
+        canvas.square("Cont", region["contact"], cy, r.cnt)
+        hx, hy = r.contact_landing
+        canvas.box("Metal1", region["contact"] - hx, cy - hy, region["contact"] + hx, cy + hy)
+        if region["net"] in STORAGE:
+            canvas.text("TEXT", "drawing", region["net"], region["contact"], cy)
 
     canvas.write(out_path)
     return out_path

@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import FileKeyError
+
 # The kit's manufacturing grid in nm. The kit-aware code converts every
 # length again with Kit.grid_units, which fails on a value off the kit's own grid.
 GRID_NM = 5
@@ -58,15 +60,8 @@ EDGE_KEYS = ("nwell_edge", "psd_edge")
 READ_MUX_COLUMNS = 4
 
 
-class TemplateError(Exception):
-    def __init__(self, path, key, message):
-        self.path = Path(path)
-        self.key = key
-        self.message = message
-        super().__init__(f"{path}: {key}: {message}" if key else f"{path}: {message}")
-
-    def __reduce__(self):
-        return type(self), (self.path, self.key, self.message)
+class TemplateError(FileKeyError):
+    pass
 
 
 @dataclass(frozen=True)

@@ -1,0 +1,821 @@
+"""Placement stage: diffusion rows, device order, flips, sharing and poly contacts, from z3.
+
+Every length is an integer number of kit grid steps, so the model is exact on the
+5 nm grid. Devices sit in horizontal diffusion rows with straight vertical gates,
+and each gate gets a poly contact in the gap above or below its row.
+"""
+
+import math
+import time
+from dataclasses import dataclass, field
+
+import z3
+
+from .rules import Rules
+
+RLIMIT = 200_000_000
+SEED = 1
+
+STORAGE = ("X0", "X1", "X2", "X3")
+SUPPLIES = ("VSS", "VDD")
+BITLINES = ("WBL", "WBL_B", "RBL", "RBL_B")
+
+
+class PlaceError(Exception):
+    pass
+
+
+def default_sensitive_pairs():
+    """The drains of X0 and X2, of X1 and X3, and the pMOS drain of Xi with the nMOS drain of X(i+1)."""
+    pairs = [(("X0", "any"), ("X2", "any")), (("X1", "any"), ("X3", "any"))]
+    for index in range(4):
+        pairs.append(((f"X{index}", "p"), (f"X{(index + 1) % 4}", "n")))
+    return pairs
+
+
+def least_distance(spacing, dy):
+    """Least horizontal gap between two regions dy apart in y for an edge distance of spacing."""
+    if dy >= spacing:
+        return 0
+    square = spacing * spacing - dy * dy
+    root = math.isqrt(square)
+    return root if root * root == square else root + 1
+
+
+@dataclass
+class Frame:
+    """The slice outline and the bands that rows of each kind may take, in grid steps."""
+
+    width: int
+    height: int
+    guard: int
+    rail: int
+    nwell: int
+    psd: int
+    spacing: int
+    bands: dict = field(default_factory=dict)
+
+
+def frame_for(cell_name, template, rules, pitch=None, height=None):
+    """Outline of a slice at the template's size or at another pitch and height.
+
+    At another height the NWell and pSD edges keep their distance from the top edge,
+    because the pMOS row sits under the VDD rail.
+    """
+    r = rules
+    template_height = r.steps(template.um("slice_height"))
+    width = r.steps(pitch if pitch is not None else template.um("bit_pitch"))
+    tall = r.steps(height) if height is not None else template_height
+    guard = r.steps(template.um("guard_ring_width"))
+    rail = r.steps(template.um("rail"))
+    nwell = r.steps(template.edge("nwell_edge", cell_name)) + tall - template_height
+    psd = r.steps(template.edge("psd_edge", cell_name)) + tall - template_height
+    spacing = r.steps(template.um("node_spacing"))
+    if width <= 0 or tall <= 0:
+        raise PlaceError(f"{cell_name}: slice of {width * r.grid:.3f} by {tall * r.grid:.3f} um has no area")
+    bands = {
+        "n": (max(guard + r.psd_tap + r.psd_ngate, guard + r.act_space),
+              min(nwell - r.nw_nact, psd - r.psd_ngate)),
+        "p": (max(nwell + r.nw_pact, psd + r.psd_pgate),
+              min(tall - guard - r.psd_ntap - r.psd_pgate, tall - guard - r.act_space)),
+    }
+    return Frame(width, tall, guard, rail, nwell, psd, spacing, bands)
+
+
+def _internal_nets(cell):
+    """Nets with two diffusion terminals and nothing else: shared, they need no contact."""
+    counts = {}
+    for device in cell.devices:
+        for net in (device.drain, device.source):
+            counts[net] = counts.get(net, 0) + 1
+    gates = {device.gate for device in cell.devices}
+    return {net for net, count in counts.items() if count == 2 and net not in gates and net not in cell.ports}
+
+
+class PlacementModel:
+    def __init__(self, cell, template, kit=None, rules=None, pitch=None, height=None, floorplan=None,
+                 tracks=None, sensitive=None, rlimit=RLIMIT):
+        if rules is None:
+            rules = Rules.from_kit(kit)
+        self.cell = cell
+        self.rules = rules
+        self.frame = frame_for(cell.name, template, rules, pitch, height)
+        self.floorplan = floorplan
+        self.fixed_tracks = {net: rules.steps(x) for net, x in (tracks or {}).items()}
+        self.sensitive = sensitive if sensitive is not None else default_sensitive_pairs()
+        self.rlimit = rlimit
+        self.devices = list(cell.devices)
+        if not self.devices:
+            raise PlaceError(f"{cell.name}: no devices to place")
+        for device in self.devices:
+            if device.m != 1:
+                raise PlaceError(f"{cell.name}: {device.name} has m = {device.m}; draw each finger as a device")
+        self.length = [rules.steps(d.l) for d in self.devices]
+        self.width = [rules.steps(d.w) for d in self.devices]
+        for device, w in zip(self.devices, self.width):
+            if w < rules.cnt + 2 * rules.cnt_act:
+                raise PlaceError(f"{cell.name}: {device.name} is {device.w} um wide, too narrow for a "
+                                 "diffusion contact")
+            if w % 2:
+                raise PlaceError(f"{cell.name}: {device.name} is {device.w} um wide, an odd number of grid "
+                                 "steps, so its contacts cannot be centred on the grid")
+        self.internal = _internal_nets(cell)
+        self.context = z3.Context()
+        self.solver = z3.Solver(ctx=self.context)
+        self.solver.set("random_seed", SEED)
+        self.solver.set("rlimit", rlimit)
+        self.rlimit_used = None
+        self.seconds = None
+        self._slots()
+
+    # helpers
+    def _int(self, name):
+        return z3.Int(name, self.context)
+
+    def _bool(self, name):
+        return z3.Bool(name, self.context)
+
+    def _true(self):
+        return z3.BoolVal(True, self.context)
+
+    def _false(self):
+        return z3.BoolVal(False, self.context)
+
+    def _or(self, terms):
+        terms = list(terms)
+        return z3.Or(terms) if terms else self._false()
+
+    def _and(self, terms):
+        terms = list(terms)
+        return z3.And(terms) if terms else self._true()
+
+    def _add(self, *constraints):
+        self.solver.add(*constraints)
+
+    # row slots
+    def _slots(self):
+        r = self.rules
+        frame = self.frame
+        self.slots = []
+        for kind in ("n", "p"):
+            members = [i for i, d in enumerate(self.devices) if d.kind == kind]
+            if not members:
+                continue
+            low, high = frame.bands[kind]
+            w = min(self.width[i] for i in members)
+            count = 0
+            if high - low >= w:
+                count = 1 + (high - low - w) // (w + r.row_gap)
+            if count == 0:
+                raise PlaceError(f"{self.cell.name}: no {kind}MOS row fits between y "
+                                 f"{low * r.grid:.3f} and {high * r.grid:.3f} um")
+            for _ in range(min(count, len(members))):
+                self.slots.append(kind)
+        self.slots_of = {kind: [s for s, k in enumerate(self.slots) if k == kind] for kind in ("n", "p")}
+
+    # model
+    def build(self):
+        self._rows()
+        self._devices()
+        self._sharing()
+        self._regions()
+        self._pads()
+        self._landings()
+        self._supplies()
+        self._bitlines()
+        self._hardening()
+        self._floorplan()
+        self._redundant()
+        return self
+
+    def _rows(self):
+        r = self.rules
+        frame = self.frame
+        slots = self.slots
+        self.y = [self._int(f"y_{s}") for s in range(len(slots))]
+        self.row_w = [self._int(f"w_{s}") for s in range(len(slots))]
+        self.used = [self._bool(f"used_{s}") for s in range(len(slots))]
+
+        # used n slots from the bottom and used p slots from the top, so no empty slot sits between
+        for kind in ("n", "p"):
+            group = self.slots_of[kind]
+            for lower, upper in zip(group, group[1:]):
+                if kind == "n":
+                    self._add(z3.Implies(self.used[upper], self.used[lower]))
+                else:
+                    self._add(z3.Implies(self.used[lower], self.used[upper]))
+        for s, kind in enumerate(slots):
+            low, high = frame.bands[kind]
+            self._add(z3.Implies(self.used[s], z3.And(self.y[s] >= low, self.y[s] + self.row_w[s] <= high)))
+
+        # neighbours: used slots with no used slot between
+        count = len(slots)
+        self.neighbour = {}
+        for a in range(count):
+            for b in range(a + 1, count):
+                between = [z3.Not(self.used[k]) for k in range(a + 1, b)]
+                nb = self._bool(f"nb_{a}_{b}")
+                self._add(nb == self._and([self.used[a], self.used[b]] + between))
+                self.neighbour[(a, b)] = nb
+                self._add(z3.Implies(nb, self.y[b] >= self.y[a] + self.row_w[a] + r.row_gap))
+        self.top = [self._and([self.used[s]] + [z3.Not(self.used[k]) for k in range(s + 1, count)])
+                    for s in range(count)]
+        self.bottom = [self._and([self.used[s]] + [z3.Not(self.used[k]) for k in range(s)])
+                       for s in range(count)]
+
+    def _devices(self):
+        devices = self.devices
+        count = len(devices)
+        self.inrow = []
+        self.x = [self._int(f"x_{d.name}") for d in devices]
+        self.flip = [self._bool(f"flip_{d.name}") for d in devices]
+        self.row_y = [self._int(f"rowy_{d.name}") for d in devices]
+        for i, device in enumerate(devices):
+            slots = self.slots_of[device.kind]
+            membership = {s: self._bool(f"in_{device.name}_{s}") for s in slots}
+            self.inrow.append(membership)
+            self._add(z3.PbEq([(b, 1) for b in membership.values()], 1))
+            for s, b in membership.items():
+                self._add(z3.Implies(b, z3.And(self.used[s], self.row_y[i] == self.y[s],
+                                                self.row_w[s] == self.width[i])))
+        for s in range(len(self.slots)):
+            members = [self.inrow[i][s] for i in range(count) if s in self.inrow[i]]
+            self._add(self.used[s] == self._or(members))
+
+        # same row, and one chain of neighbours from left to right in every used row
+        self.same = {}
+        for i in range(count):
+            for j in range(count):
+                if i == j or devices[i].kind != devices[j].kind:
+                    continue
+                if (j, i) in self.same:
+                    self.same[(i, j)] = self.same[(j, i)]
+                    continue
+                same = self._bool(f"same_{devices[i].name}_{devices[j].name}")
+                self._add(same == self._or(z3.And(self.inrow[i][s], self.inrow[j][s]) for s in self.inrow[i]))
+                self.same[(i, j)] = same
+        self.adjacent = {}
+        for (i, j), same in self.same.items():
+            adjacent = self._bool(f"adj_{devices[i].name}_{devices[j].name}")
+            self._add(z3.Implies(adjacent, z3.And(same, self.x[i] + self.length[i] < self.x[j])))
+            self.adjacent[(i, j)] = adjacent
+        self.first = []
+        for i in range(count):
+            following = [b for (low, _), b in self.adjacent.items() if low == i]
+            leading = [b for (_, high), b in self.adjacent.items() if high == i]
+            if following:
+                self._add(z3.PbLe([(b, 1) for b in following], 1))
+            if leading:
+                self._add(z3.PbLe([(b, 1) for b in leading], 1))
+            self.first.append(z3.Not(self._or(leading)))
+        for s in range(len(self.slots)):
+            heads = [z3.And(self.first[i], self.inrow[i][s]) for i in range(count) if s in self.inrow[i]]
+            self._add(z3.Implies(self.used[s], z3.PbEq([(head, 1) for head in heads], 1)))
+
+    def net_of(self, i, side, flipped):
+        """Net of a device's left (0) or right (1) diffusion; an unflipped device has its drain on the left."""
+        device = self.devices[i]
+        left, right = (device.source, device.drain) if flipped else (device.drain, device.source)
+        return left if side == 0 else right
+
+    def side_is(self, i, side, net):
+        """The condition under which a device's diffusion on one side carries a net."""
+        terms = []
+        for flipped in (False, True):
+            if self.net_of(i, side, flipped) == net:
+                terms.append(self.flip[i] if flipped else z3.Not(self.flip[i]))
+        return self._or(terms)
+
+    def side_nets(self, i, side):
+        return {self.net_of(i, side, False), self.net_of(i, side, True)}
+
+    def _sharing(self):
+        devices = self.devices
+        count = len(devices)
+        self.share = {}
+        self.plain = {}
+        for (i, j), adjacent in self.adjacent.items():
+            nets = self.side_nets(i, 1) & self.side_nets(j, 0)
+            if not nets:
+                continue
+            share = self._bool(f"share_{devices[i].name}_{devices[j].name}")
+            match = self._or(z3.And(self.side_is(i, 1, net), self.side_is(j, 0, net)) for net in nets)
+            self._add(z3.Implies(share, z3.And(adjacent, match)))
+            self.share[(i, j)] = share
+            plain_nets = [net for net in nets if net in self.internal]
+            if plain_nets:
+                plain = self._bool(f"plain_{devices[i].name}_{devices[j].name}")
+                self._add(z3.Implies(plain, z3.And(share, self._or(
+                    z3.And(self.side_is(i, 1, net), self.side_is(j, 0, net)) for net in plain_nets))))
+                self.plain[(i, j)] = plain
+        self.shared_left = [self._or(self.share[(j, i)] for j in range(count) if (j, i) in self.share)
+                            for i in range(count)]
+        self.shared_right = [self._or(self.share[(i, j)] for j in range(count) if (i, j) in self.share)
+                             for i in range(count)]
+        self.plain_left = [self._or(self.plain[(j, i)] for j in range(count) if (j, i) in self.plain)
+                           for i in range(count)]
+        self.plain_right = [self._or(self.plain[(i, j)] for j in range(count) if (i, j) in self.plain)
+                            for i in range(count)]
+
+    def _regions(self):
+        """Each device's left diffusion [a, x] and right diffusion [x + l, b], with a contact in each."""
+        r = self.rules
+        frame = self.frame
+        devices = self.devices
+        count = len(devices)
+        half = r.cnt // 2
+        self.a = [self._int(f"a_{d.name}") for d in devices]
+        self.b = [self._int(f"b_{d.name}") for d in devices]
+        self.contact = [(self._int(f"cl_{d.name}"), self._int(f"cr_{d.name}")) for d in devices]
+        self.has_contact = [(z3.Not(self.plain_left[i]), z3.Not(self.plain_right[i])) for i in range(count)]
+        for i in range(count):
+            x, a, b, length = self.x[i], self.a[i], self.b[i], self.length[i]
+            left, right = self.contact[i]
+            self._add(a >= r.act_edge, b <= frame.width - r.act_edge)
+
+            # an unshared end holds its contact inside Activ
+            self._add(z3.Implies(z3.Not(self.shared_left[i]),
+                                 z3.And(x - a >= r.end_region, left >= a + r.cnt_act + half,
+                                        left <= x - r.cnt_gate - half)))
+            self._add(z3.Implies(z3.Not(self.shared_right[i]),
+                                 z3.And(b - x - length >= r.end_region, right <= b - r.cnt_act - half,
+                                        right >= x + length + r.cnt_gate + half)))
+            self._add(z3.Implies(z3.And(self.shared_left[i], z3.Not(self.plain_left[i])),
+                                 z3.And(left >= a + r.cnt_gate + half, left <= x - r.cnt_gate - half)))
+            self._add(z3.Implies(z3.And(self.shared_right[i], z3.Not(self.plain_right[i])),
+                                 z3.And(right >= x + length + r.cnt_gate + half, right <= b - r.cnt_gate - half)))
+
+        for (i, j), adjacent in self.adjacent.items():
+            share = self.share.get((i, j), self._false())
+            plain = self.plain.get((i, j), self._false())
+            gap = self.x[j] - self.x[i] - self.length[i]
+            self._add(z3.Implies(z3.And(adjacent, z3.Not(share)), self.a[j] >= self.b[i] + r.act_space))
+            self._add(z3.Implies(share, z3.And(self.b[i] == self.x[j], self.a[j] == self.x[i] + self.length[i])))
+            self._add(z3.Implies(z3.And(share, z3.Not(plain)),
+                                 z3.And(gap >= r.contact_region, self.contact[i][1] == self.contact[j][0])))
+            self._add(z3.Implies(plain, gap >= r.plain_region))
+
+    # poly contacts
+    def _pads(self):
+        r = self.rules
+        frame = self.frame
+        devices = self.devices
+        count = len(devices)
+        pad = r.poly_pad
+        clear = r.pad_clearance
+        _, pad_half = r.pad_landing
+        _, via_half = r.via_landing
+        landing_x, landing_y = r.pad_landing
+        self.up = [self._bool(f"up_{d.name}") for d in devices]
+        self.pad_y = [self._int(f"py_{d.name}") for d in devices]
+        self.pad_left = [self.x[i] + (self.length[i] - pad) // 2 for i in range(count)]
+        self.pad_x = [self.pad_left[i] + pad // 2 for i in range(count)]
+        for i in range(count):
+            self._add(self.pad_left[i] >= r.poly_edge, self.pad_left[i] + pad <= frame.width - r.poly_edge)
+            self._add(self.pad_x[i] - landing_x >= r.m1_edge, self.pad_x[i] + landing_x <= frame.width - r.m1_edge)
+            # Cnt.e from the row, and M1.b from the contact Metal1 of the row in y
+            top = self.row_y[i] + self.width[i]
+            mid = self.row_y[i] + self.width[i] // 2
+            self._add(z3.Implies(self.up[i], z3.And(self.pad_y[i] >= top + clear,
+                                                    self.pad_y[i] - pad_half >= mid + via_half + r.m1_space)))
+            self._add(z3.Implies(z3.Not(self.up[i]),
+                                 z3.And(self.pad_y[i] <= self.row_y[i] - clear,
+                                        self.pad_y[i] + pad_half <= mid - via_half - r.m1_space)))
+            for s in self.inrow[i]:
+                # the gap's far side: the neighbouring row, or the guard bar and rail
+                for (low, high), nb in self.neighbour.items():
+                    if low == s:
+                        self._add(z3.Implies(z3.And(self.inrow[i][s], self.up[i], nb), z3.And(
+                            self.pad_y[i] + clear <= self.y[high],
+                            2 * (self.pad_y[i] + pad_half + r.m1_space + via_half)
+                            <= 2 * self.y[high] + self.row_w[high])))
+                    if high == s:
+                        self._add(z3.Implies(z3.And(self.inrow[i][s], z3.Not(self.up[i]), nb), z3.And(
+                            self.pad_y[i] - clear >= self.y[low] + self.row_w[low],
+                            2 * (self.pad_y[i] - pad_half - r.m1_space - via_half)
+                            >= 2 * self.y[low] + self.row_w[low])))
+                self._add(z3.Implies(z3.And(self.inrow[i][s], self.up[i], self.top[s]),
+                                     z3.And(self.pad_y[i] + clear <= frame.height - frame.guard,
+                                            self.pad_y[i] + landing_y + r.m1_space <= frame.height - frame.rail)))
+                self._add(z3.Implies(z3.And(self.inrow[i][s], z3.Not(self.up[i]), self.bottom[s]),
+                                     z3.And(self.pad_y[i] - clear >= frame.guard,
+                                            self.pad_y[i] - landing_y - r.m1_space >= frame.rail)))
+
+        # one straight poly line for two gates of one net in neighbouring rows
+        self.shared_poly = {}
+        for i in range(count):
+            for j in range(count):
+                if i == j or devices[i].gate != devices[j].gate or self.length[i] != self.length[j]:
+                    continue
+                line = self._bool(f"line_{devices[i].name}_{devices[j].name}")
+                rows = self._or(z3.And(self.inrow[i][a], self.inrow[j][b], self.neighbour[(a, b)])
+                                for a in self.inrow[i] for b in self.inrow[j] if a < b)
+                self._add(z3.Implies(line, z3.And(rows, self.up[i], z3.Not(self.up[j]),
+                                                  self.x[i] == self.x[j], self.pad_y[i] == self.pad_y[j])))
+                self.shared_poly[(i, j)] = line
+        for i in range(count):
+            partners = [b for (low, high), b in self.shared_poly.items() if i in (low, high)]
+            if partners:
+                self._add(z3.PbLe([(b, 1) for b in partners], 1))
+
+        # poly in the gap above and below every gate: the line to its pad, or an end cap
+        self.up_end = [self._int(f"ue_{d.name}") for d in devices]
+        self.down_end = [self._int(f"de_{d.name}") for d in devices]
+        for i in range(count):
+            top = self.row_y[i] + self.width[i]
+            above = [(b, j) for (low, j), b in self.shared_poly.items() if low == i]
+            below = [(b, j) for (j, high), b in self.shared_poly.items() if high == i]
+            alone_up = self._and(z3.Not(b) for b, _ in above)
+            alone_down = self._and(z3.Not(b) for b, _ in below)
+            self._add(z3.Implies(z3.Not(self.up[i]), self.up_end[i] == top + r.gate_ext))
+            self._add(z3.Implies(z3.And(self.up[i], alone_up), self.up_end[i] == self.pad_y[i]))
+            for b, j in above:
+                self._add(z3.Implies(b, self.up_end[i] == self.row_y[j]))
+            self._add(z3.Implies(self.up[i], self.down_end[i] == self.row_y[i] - r.gate_ext))
+            self._add(z3.Implies(z3.And(z3.Not(self.up[i]), alone_down), self.down_end[i] == self.pad_y[i]))
+            for b, j in below:
+                self._add(z3.Implies(b, self.down_end[i] == top))
+
+        # poly shapes of one gap keep Gat.b
+        space = r.gate_space
+        for i in range(count):
+            for j in range(i + 1, count):
+                if (i, j) in self.shared_poly or (j, i) in self.shared_poly:
+                    pair_line = self._or([self.shared_poly.get((i, j), self._false()),
+                                          self.shared_poly.get((j, i), self._false())])
+                else:
+                    pair_line = self._false()
+                if (i, j) in self.same:
+                    for side in ("up", "down"):
+                        self._gap_pair(i, j, side, side, self.same[(i, j)], space, lines=False)
+                for low, high in ((i, j), (j, i)):
+                    facing = self._facing(low, high)
+                    if facing is None:
+                        continue
+                    self._gap_pair(low, high, "up", "down", z3.And(facing, z3.Not(pair_line)), space, lines=True)
+
+    def _facing(self, low, high):
+        """The row of device high is the neighbour above the row of device low."""
+        key = ("facing", low, high)
+        if key in self.__dict__.setdefault("_cache", {}):
+            return self._cache[key]
+        terms = [z3.And(self.inrow[low][a], self.inrow[high][b], self.neighbour[(a, b)])
+                 for a in self.inrow[low] for b in self.inrow[high] if a < b]
+        result = None
+        if terms:
+            result = self._bool(f"facing_{self.devices[low].name}_{self.devices[high].name}")
+            self._add(result == self._or(terms))
+        self._cache[key] = result
+        return result
+
+    def _shapes(self, i, side):
+        """Line and pad rectangles of a gate in the gap on one side, with the pad's condition."""
+        pad = self.rules.poly_pad
+        x0, x1 = self.x[i], self.x[i] + self.length[i]
+        if side == "up":
+            line = (x0, self.row_y[i] + self.width[i], x1, self.up_end[i])
+            present = self.up[i]
+        else:
+            line = (x0, self.down_end[i], x1, self.row_y[i])
+            present = z3.Not(self.up[i])
+        half = pad // 2
+        box = (self.pad_left[i], self.pad_y[i] - half, self.pad_left[i] + pad, self.pad_y[i] - half + pad)
+        return line, box, present
+
+    @staticmethod
+    def _apart(first, second, space):
+        ax0, ay0, ax1, ay1 = first
+        bx0, by0, bx1, by1 = second
+        return z3.Or(bx0 >= ax1 + space, ax0 >= bx1 + space, by0 >= ay1 + space, ay0 >= by1 + space)
+
+    def _gap_pair(self, i, j, side_i, side_j, condition, space, lines):
+        line_i, pad_i, has_i = self._shapes(i, side_i)
+        line_j, pad_j, has_j = self._shapes(j, side_j)
+        if lines:
+            self._add(z3.Implies(condition, self._apart(line_i, line_j, space)))
+        self._add(z3.Implies(z3.And(condition, has_i), self._apart(pad_i, line_j, space)))
+        self._add(z3.Implies(z3.And(condition, has_j), self._apart(line_i, pad_j, space)))
+        self._add(z3.Implies(z3.And(condition, has_i, has_j), self._apart(pad_i, pad_j, space)))
+
+    # Metal1 landings
+    def _pad_landing(self, i):
+        hx, hy = self.rules.pad_landing
+        return (self.pad_x[i] - hx, self.pad_y[i] - hy, self.pad_x[i] + hx, self.pad_y[i] + hy)
+
+    def _landings(self):
+        r = self.rules
+        devices = self.devices
+        count = len(devices)
+        space = r.m1_space
+        # poly contacts of one gap, unless one net
+        for i in range(count):
+            for j in range(i + 1, count):
+                if devices[i].gate == devices[j].gate:
+                    continue
+                pair = []
+                if (i, j) in self.same:
+                    pair.append(z3.And(self.same[(i, j)], self.up[i] == self.up[j]))
+                for low, high in ((i, j), (j, i)):
+                    facing = self._facing(low, high)
+                    if facing is not None:
+                        pair.append(z3.And(facing, self.up[low], z3.Not(self.up[high])))
+                if pair:
+                    self._add(z3.Implies(self._or(pair),
+                                         self._apart(self._pad_landing(i), self._pad_landing(j), space)))
+
+    # supplies and bitlines
+    def _supplies(self):
+        """Supply contacts in the row next to their rail, with a Metal1 strap to it."""
+        r = self.rules
+        devices = self.devices
+        count = len(devices)
+        self.straps = []
+        for i in range(count):
+            for side in (0, 1):
+                for net in self.side_nets(i, side) & set(SUPPLIES):
+                    carries = self.side_is(i, side, net)
+                    edge = [s for s in self.inrow[i]]
+                    rail_row = [self.bottom[s] if net == "VSS" else self.top[s] for s in edge]
+                    self._add(z3.Implies(carries, self._or(z3.And(self.inrow[i][s], rail_row[k])
+                                                           for k, s in enumerate(edge))))
+                    self.straps.append((i, side, net, carries))
+
+        # a strap crosses the gap between its row and the rail, so pads there stay clear
+        hx, _ = r.pad_landing
+        strap_half = r.cnt // 2
+        for i, side, net, carries in self.straps:
+            for j in range(count):
+                if devices[j].gate == net:
+                    continue
+                same = self._true() if i == j else self.same.get((i, j))
+                if same is None:
+                    continue
+                toward = z3.Not(self.up[j]) if net == "VSS" else self.up[j]
+                centre = self.contact[i][side]
+                self._add(z3.Implies(z3.And(carries, same, toward),
+                                     z3.Or(self.pad_x[j] - hx >= centre + strap_half + r.m1_space,
+                                           centre - strap_half >= self.pad_x[j] + hx + r.m1_space)))
+
+    def _bitlines(self):
+        r = self.rules
+        frame = self.frame
+        nets = sorted({net for i in range(len(self.devices)) for side in (0, 1)
+                       for net in self.side_nets(i, side) if net in BITLINES})
+        self.tracks = {net: self._int(f"track_{net}") for net in nets}
+        for net, track in self.tracks.items():
+            self._add(track >= r.m2_edge, track <= frame.width - r.m2_edge)
+            if net in self.fixed_tracks:
+                self._add(track == self.fixed_tracks[net])
+        names = list(self.tracks)
+        for k, first in enumerate(names):
+            for second in names[k + 1:]:
+                t1, t2 = self.tracks[first], self.tracks[second]
+                self._add(z3.Or(t1 - t2 >= r.m2_pitch, t2 - t1 >= r.m2_pitch))
+        for i in range(len(self.devices)):
+            for side in (0, 1):
+                for net in self.side_nets(i, side) & set(self.tracks):
+                    self._add(z3.Implies(self.side_is(i, side, net), self.contact[i][side] == self.tracks[net]))
+
+    # hardening
+    def _hardening(self):
+        frame = self.frame
+        spacing = frame.spacing
+        slots = len(self.slots)
+
+        # least horizontal gap for regions in each pair of rows
+        self.need = {}
+        for a in range(slots):
+            self.need[(a, a)] = z3.IntVal(spacing, self.context)
+            for b in range(a + 1, slots):
+                need = self._int(f"need_{a}_{b}")
+                self._add(need >= 0)
+                dy = self.y[b] - self.y[a] - self.row_w[a]
+                steps = [least_distance(spacing, t) for t in range(spacing)]
+                for t in range(spacing):
+                    if t == spacing - 1 or steps[t] != steps[t + 1]:
+                        self._add(z3.Implies(dy <= t, need >= steps[t]))
+                self.need[(a, b)] = need
+                self.need[(b, a)] = need
+
+        count = len(self.devices)
+        self.pair_checks = []
+        for i in range(count):
+            for j in range(i, count):
+                sides = [(si, sj) for si in (0, 1) for sj in (0, 1) if i != j or si < sj]
+                for si, sj in sides:
+                    conditions = self._pair_conditions(i, si, j, sj)
+                    if not conditions:
+                        continue
+                    need = self._pair_need(i, j)
+                    lo_i, hi_i = self._extent(i, si)
+                    lo_j, hi_j = self._extent(j, sj)
+                    apart = z3.Or(lo_j >= hi_i + need, lo_i >= hi_j + need)
+                    self._add(z3.Implies(z3.And(self._or(conditions), need > 0), apart))
+                    self.pair_checks.append((i, si, j, sj))
+
+    def _extent(self, i, side):
+        if side == 0:
+            return self.a[i], self.x[i]
+        return self.x[i] + self.length[i], self.b[i]
+
+    def _pair_need(self, i, j):
+        key = ("need", i, j)
+        cache = self.__dict__.setdefault("_cache", {})
+        if key in cache:
+            return cache[key]
+        if i == j:
+            cache[key] = z3.IntVal(self.frame.spacing, self.context)
+            return cache[key]
+        need = self._int(f"need_{self.devices[i].name}_{self.devices[j].name}")
+        for a in self.inrow[i]:
+            for b in self.inrow[j]:
+                self._add(z3.Implies(z3.And(self.inrow[i][a], self.inrow[j][b]), need == self.need[(a, b)]))
+        cache[key] = need
+        return need
+
+    def _pair_conditions(self, i, si, j, sj):
+        kind_i, kind_j = self.devices[i].kind, self.devices[j].kind
+        conditions = []
+        for fi in (False, True):
+            for fj in (False, True):
+                if i == j and fi != fj:
+                    continue
+                net_i = self.net_of(i, si, fi)
+                net_j = self.net_of(j, sj, fj)
+                if not self._sensitive(net_i, kind_i, net_j, kind_j):
+                    continue
+                flips = [self.flip[i] if fi else z3.Not(self.flip[i])]
+                if i != j:
+                    flips.append(self.flip[j] if fj else z3.Not(self.flip[j]))
+                conditions.append(self._and(flips))
+        return conditions
+
+    def _sensitive(self, net_a, kind_a, net_b, kind_b):
+        for (first, first_kind), (second, second_kind) in self.sensitive:
+            for (na, ka), (nb, kb) in (((first, first_kind), (second, second_kind)),
+                                       ((second, second_kind), (first, first_kind))):
+                if na == net_a and nb == net_b and ka in ("any", kind_a) and kb in ("any", kind_b):
+                    return True
+        return False
+
+    # designer constraints
+    def _floorplan(self):
+        if self.floorplan is None:
+            return
+        r = self.rules
+        index = {d.name: i for i, d in enumerate(self.devices)}
+        anchors = []
+        for row in self.floorplan.rows:
+            members = [index[name] for name in row.devices]
+            first = members[0]
+            for other in members[1:]:
+                self._add(self.same[(first, other)])
+            if row.order:
+                ordered = [index[name] for name in row.order]
+                for left, right in zip(ordered, ordered[1:]):
+                    self._add(self.x[left] < self.x[right])
+            if row.band:
+                low, high = (r.steps(value) for value in row.band)
+                self._add(self.row_y[first] >= low, self.row_y[first] <= high)
+            for other in anchors:
+                if self.devices[other].kind == self.devices[first].kind:
+                    self._add(z3.Not(self.same[(first, other)]))
+            anchors.append(first)
+
+    # sound bounds that let z3 refute a short pitch without trying every order
+    def _redundant(self):
+        r = self.rules
+        frame = self.frame
+        count = len(self.devices)
+        plains = len(self.internal)
+        for s in range(len(self.slots)):
+            members = [i for i in range(count) if s in self.inrow[i]]
+            n = sum(z3.If(self.inrow[i][s], 1, 0) for i in members)
+            gates = sum(z3.If(self.inrow[i][s], self.length[i], 0) for i in members)
+            least = (gates + 2 * r.end_region + 2 * r.act_edge + r.contact_region * (n - 1)
+                     - (r.contact_region - r.plain_region) * plains)
+            self._add(z3.Implies(self.used[s], least <= frame.width))
+        tracks = getattr(self, 'tracks', {})
+        self._add(z3.BoolVal(len(tracks) * r.m2_pitch <= frame.width, self.context))
+
+        # a mirrored placement is as good as the original when nothing fixes the x direction
+        mirror_free = (not self.fixed_tracks
+                       and all((length - r.poly_pad) % 2 == 0 for length in self.length)
+                       and (self.floorplan is None or not any(row.order for row in self.floorplan.rows)))
+        if mirror_free and tracks:
+            first = tracks[sorted(tracks)[0]]
+            self._add(2 * first <= frame.width)
+
+    # solving
+    def solve(self):
+        started = time.monotonic()
+        result = self.solver.check()
+        self.seconds = time.monotonic() - started
+        self.rlimit_used = _statistic(self.solver.statistics(), "rlimit count")
+        if result == z3.unsat:
+            return None
+        if result == z3.unknown:
+            reason = self.solver.reason_unknown()
+            raise PlaceError(f"{self.cell.name}: z3 gave unknown ({reason}) at "
+                             f"{self.frame.width * self.rules.grid:.3f} by {self.frame.height * self.rules.grid:.3f} um "
+                             f"after rlimit count {self.rlimit_used}; the limit is {self.rlimit}")
+        return self._extract(self.solver.model())
+
+    def _extract(self, model):
+        def value(expr):
+            if isinstance(expr, int):
+                return expr
+            return model.eval(expr, model_completion=True).as_long()
+
+        def truth(expr):
+            return z3.is_true(model.eval(expr, model_completion=True))
+
+        r = self.rules
+        devices = self.devices
+        count = len(devices)
+        row_of = {}
+        for i in range(count):
+            row_of[i] = next(s for s, b in self.inrow[i].items() if truth(b))
+        rows = []
+        for s, kind in enumerate(self.slots):
+            members = sorted((i for i in range(count) if row_of[i] == s), key=lambda i: value(self.x[i]))
+            if not members:
+                continue
+            rows.append(dict(slot=s, kind=kind, y=value(self.y[s]), w=value(self.row_w[s]),
+                             devices=[devices[i].name for i in members]))
+        partner = {}
+        for (low, high), b in self.shared_poly.items():
+            if truth(b):
+                partner[low] = devices[high].name
+                partner[high] = devices[low].name
+        placed = {}
+        for i, d in enumerate(devices):
+            flipped = truth(self.flip[i])
+            placed[d.name] = dict(
+                row=row_of[i], kind=d.kind, x=value(self.x[i]), l=self.length[i], w=self.width[i],
+                flip=flipped, gate=d.gate, left=self.net_of(i, 0, flipped), right=self.net_of(i, 1, flipped),
+                pad=dict(x=value(self.pad_x[i]), y=value(self.pad_y[i]),
+                         side="above" if truth(self.up[i]) else "below", line_to=partner.get(i)))
+
+        # diffusion strips, and every region once (a shared region is both neighbours' side)
+        actives, regions = [], []
+        for row in rows:
+            members = [next(i for i in range(count) if devices[i].name == name) for name in row["devices"]]
+            start = None
+            for k, i in enumerate(members):
+                if start is None:
+                    start = value(self.a[i])
+                    regions.append(dict(row=row["slot"], net=placed[devices[i].name]["left"], x0=start,
+                                        x1=value(self.x[i]), contact=value(self.contact[i][0])))
+                following = members[k + 1] if k + 1 < len(members) else None
+                shared = following is not None and truth(self.share.get((i, following), self._false()))
+                plain = shared and truth(self.plain.get((i, following), self._false()))
+                regions.append(dict(row=row["slot"], net=placed[devices[i].name]["right"],
+                                    x0=value(self.x[i]) + self.length[i], x1=value(self.b[i]),
+                                    contact=None if plain else value(self.contact[i][1])))
+                if not shared:
+                    actives.append(dict(row=row["slot"], x0=start, x1=value(self.b[i])))
+                    start = None
+        pairs = self._pair_report(placed, rows, regions)
+        return dict(
+            cell=self.cell.name, grid_um=r.grid, width=self.frame.width, height=self.frame.height,
+            nwell=self.frame.nwell, psd=self.frame.psd, guard=self.frame.guard, rail=self.frame.rail,
+            rows=rows, devices=placed, actives=actives, regions=regions,
+            bitlines={net: value(track) for net, track in self.tracks.items()}, pairs=pairs)
+
+    def _pair_report(self, placed, rows, regions):
+        """Least edge distance of every sensitive pair, measured on the placed regions."""
+        y_of = {row["slot"]: (row["y"], row["y"] + row["w"]) for row in rows}
+        kind_of = {row["slot"]: row["kind"] for row in rows}
+        report = []
+        for (first, first_kind), (second, second_kind) in self.sensitive:
+            least = None
+            for ra in regions:
+                if ra["net"] != first or first_kind not in ("any", kind_of[ra["row"]]):
+                    continue
+                for rb in regions:
+                    if rb["net"] != second or second_kind not in ("any", kind_of[rb["row"]]):
+                        continue
+                    distance = edge_distance((ra["x0"], *y_of[ra["row"]][:1], ra["x1"], y_of[ra["row"]][1]),
+                                             (rb["x0"], *y_of[rb["row"]][:1], rb["x1"], y_of[rb["row"]][1]))
+                    least = distance if least is None else min(least, distance)
+            if least is not None:
+                report.append(dict(a=first, a_kind=first_kind, b=second, b_kind=second_kind,
+                                   distance=round(least, 3)))
+        return report
+
+
+def edge_distance(first, second):
+    """Euclidean distance between two boxes (x0, y0, x1, y1), zero where they touch or overlap."""
+    ax0, ay0, ax1, ay1 = first
+    bx0, by0, bx1, by1 = second
+    dx = max(0, bx0 - ax1, ax0 - bx1)
+    dy = max(0, by0 - ay1, ay0 - by1)
+    return math.hypot(dx, dy)
+
+
+def _statistic(stats, key):
+    for name, value in stats:
+        if name == key:
+            return value
+    return None

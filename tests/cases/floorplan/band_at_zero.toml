@@ -1,0 +1,3 @@
+[[row]]
+devices = ["MN0"]
+band = [0, 0.0]

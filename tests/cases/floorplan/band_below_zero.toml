@@ -1,0 +1,3 @@
+[[row]]
+devices = ["MN0"]
+band = [-0.005, 0.0]

@@ -1,0 +1,3 @@
+[[row]]
+devices = ["MN0"]
+band = [true, 1.20]

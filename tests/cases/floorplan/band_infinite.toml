@@ -1,0 +1,3 @@
+[[row]]
+devices = ["MN0"]
+band = [0.60, inf]

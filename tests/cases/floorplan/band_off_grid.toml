@@ -1,0 +1,3 @@
+[[row]]
+devices = ["MN0"]
+band = [0.6025, 1.20]

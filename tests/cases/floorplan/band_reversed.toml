@@ -1,0 +1,3 @@
+[[row]]
+devices = ["MN0"]
+band = [1.20, 0.60]

@@ -1,0 +1,5 @@
+[[row]]
+devices = ["MN0"]
+
+[[row]]
+order = ["MN1", "MN2"]

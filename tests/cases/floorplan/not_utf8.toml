@@ -1,0 +1,2 @@
+[[row]]
+devices = ["MN0"]  # ÿþ

@@ -1,0 +1,3 @@
+[[row]]
+devices = ["MN0", "MN1"]
+order = ["MN0"]

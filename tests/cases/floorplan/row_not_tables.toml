@@ -1,0 +1,1 @@
+row = ["MN0", "MN1"]

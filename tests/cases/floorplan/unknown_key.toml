@@ -1,0 +1,4 @@
+spacing = 0.2
+
+[[row]]
+devices = ["MN0"]

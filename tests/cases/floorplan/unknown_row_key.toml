@@ -1,0 +1,3 @@
+[[row]]
+devices = ["MN0", "MN1"]
+waive = ["Act.b"]

@@ -1,0 +1,3 @@
+# both devices in one row, so the middle net can be shared without a contact
+[[row]]
+devices = ["MN0", "MN1"]

@@ -1,6 +1,0 @@
-* two nMOS of one row with unequal widths
-.subckt mixed A B Y VDD VSS
-MN0 Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-MN1 Y B VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-MP0 Y A VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-.ends mixed
