@@ -23,7 +23,7 @@ views: slices
 	@for lef in build/lef/*.lef; do cp $$lef lef/; done
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rP tests
 
 signoff: slices
 	signoff run signoff/slices.toml

@@ -363,9 +363,8 @@ class PlacementModel:
         count = len(devices)
         pad = r.poly_pad
         clear = r.pad_clearance
-        _, pad_half = r.pad_landing
-        _, via_half = r.via_landing
         landing_x, landing_y = r.pad_landing
+        _, via_half = r.via_landing
         self.up = [self._bool(f"up_{d.name}") for d in devices]
         self.pad_y = [self._int(f"py_{d.name}") for d in devices]
         self.pad_left = [self.x[i] + (self.length[i] - pad) // 2 for i in range(count)]
@@ -373,26 +372,27 @@ class PlacementModel:
         for i in range(count):
             self._add(self.pad_left[i] >= r.poly_edge, self.pad_left[i] + pad <= frame.width - r.poly_edge)
             self._add(self.pad_x[i] - landing_x >= r.m1_edge, self.pad_x[i] + landing_x <= frame.width - r.m1_edge)
+
             # Cnt.e from the row, and M1.b from the contact Metal1 of the row in y
             top = self.row_y[i] + self.width[i]
             mid = self.row_y[i] + self.width[i] // 2
             self._add(z3.Implies(self.up[i], z3.And(self.pad_y[i] >= top + clear,
-                                                    self.pad_y[i] - pad_half >= mid + via_half + r.m1_space)))
+                                                    self.pad_y[i] - landing_y >= mid + via_half + r.m1_space)))
             self._add(z3.Implies(z3.Not(self.up[i]),
                                  z3.And(self.pad_y[i] <= self.row_y[i] - clear,
-                                        self.pad_y[i] + pad_half <= mid - via_half - r.m1_space)))
+                                        self.pad_y[i] + landing_y <= mid - via_half - r.m1_space)))
             for s in self.inrow[i]:
                 # the gap's far side: the neighbouring row, or the guard bar and rail
                 for (low, high), nb in self.neighbour.items():
                     if low == s:
                         self._add(z3.Implies(z3.And(self.inrow[i][s], self.up[i], nb), z3.And(
                             self.pad_y[i] + clear <= self.y[high],
-                            2 * (self.pad_y[i] + pad_half + r.m1_space + via_half)
+                            2 * (self.pad_y[i] + landing_y + r.m1_space + via_half)
                             <= 2 * self.y[high] + self.row_w[high])))
                     if high == s:
                         self._add(z3.Implies(z3.And(self.inrow[i][s], z3.Not(self.up[i]), nb), z3.And(
                             self.pad_y[i] - clear >= self.y[low] + self.row_w[low],
-                            2 * (self.pad_y[i] - pad_half - r.m1_space - via_half)
+                            2 * (self.pad_y[i] - landing_y - r.m1_space - via_half)
                             >= 2 * self.y[low] + self.row_w[low])))
                 self._add(z3.Implies(z3.And(self.inrow[i][s], self.up[i], self.top[s]),
                                      z3.And(self.pad_y[i] + clear <= frame.height - frame.guard,
@@ -507,6 +507,7 @@ class PlacementModel:
         devices = self.devices
         count = len(devices)
         space = r.m1_space
+
         # poly contacts of one gap, unless one net
         for i in range(count):
             for j in range(i + 1, count):
@@ -534,10 +535,9 @@ class PlacementModel:
             for side in (0, 1):
                 for net in self.side_nets(i, side) & set(SUPPLIES):
                     carries = self.side_is(i, side, net)
-                    edge = [s for s in self.inrow[i]]
-                    rail_row = [self.bottom[s] if net == "VSS" else self.top[s] for s in edge]
-                    self._add(z3.Implies(carries, self._or(z3.And(self.inrow[i][s], rail_row[k])
-                                                           for k, s in enumerate(edge))))
+                    beside_rail = [z3.And(member, self.bottom[s] if net == "VSS" else self.top[s])
+                                   for s, member in self.inrow[i].items()]
+                    self._add(z3.Implies(carries, self._or(beside_rail)))
                     self.straps.append((i, side, net, carries))
 
         # a strap crosses the gap between its row and the rail, so pads there stay clear
@@ -695,7 +695,7 @@ class PlacementModel:
             least = (gates + 2 * r.end_region + 2 * r.act_edge + r.contact_region * (n - 1)
                      - (r.contact_region - r.plain_region) * plains)
             self._add(z3.Implies(self.used[s], least <= frame.width))
-        tracks = getattr(self, 'tracks', {})
+        tracks = self.tracks
         self._add(z3.BoolVal(len(tracks) * r.m2_pitch <= frame.width, self.context))
 
         # a mirrored placement is as good as the original when nothing fixes the x direction
@@ -709,7 +709,10 @@ class PlacementModel:
     # solving
     def solve(self):
         started = time.monotonic()
-        result = self.solver.check()
+        try:
+            result = self.solver.check()
+        except z3.Z3Exception as error:
+            raise PlaceError(f"{self.cell.name}: z3 failed ({error})") from None
         self.seconds = time.monotonic() - started
         self.rlimit_used = _statistic(self.solver.statistics(), "rlimit count")
         if result == z3.unsat:

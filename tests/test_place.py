@@ -367,3 +367,15 @@ def test_search_runs_the_size_list_in_order_of_area(tmp_path, template, capsys):
     assert {row["result"] for row in rows} == {"rows fit"}
     assert "rows fit" in capsys.readouterr().out
     assert json.loads((setup.root / "build" / "place" / "inv.search.json").read_text()) == rows
+
+
+def test_z3_exception_is_a_clear_failure(template, rules):
+    model = place.PlacementModel(case("inv"), template, rules=rules).build()
+
+    class Broken:
+        def check(self):
+            raise place.z3.Z3Exception("out of memory")
+
+    model.solver = Broken()
+    with pytest.raises(place.PlaceError, match="inv: z3 failed"):
+        model.solve()

@@ -1,6 +1,6 @@
 # gusset
 
-gusset generates an upset-hardened register file of 16 words by 8 bits for IHP SG13G2, and later a small CAM, from full-custom slices. Each slice starts as a SPICE schematic in `cells/`, a z3 model places its transistors and routes its inner wires under the PDK's rules and our hardening rules, and klayout.db draws the layout. The bit cell is a DICE latch with one write port and a differential read port, the periphery uses complementary pass-transistor logic, and the slices abut into an array macro that OpenROAD places beside standard-cell control logic.
+gusset generates an upset-hardened register file of 16 words by 8 bits for IHP SG13G2, and later a small CAM, from full-custom slices. Each slice starts as a SPICE schematic in `cells/`. A z3 model places its transistors under the PDK's rules and our hardening rules, a routing stage is to wire them, and klayout.db draws the layout. The bit cell is a DICE latch with one write port and a differential read port, the periphery uses complementary pass-transistor logic, and the slices abut into an array macro that OpenROAD places beside standard-cell control logic.
 
 ## Getting started
 
@@ -9,7 +9,7 @@ make          # build the library for the default template
 make check    # run the tests and the sign-off runs
 ```
 
-The default template is `templates/sg13g2.toml`, and every built view goes under `build/`. One slice can be built on its own, for example `gusset build gus_bit1r1w`. CI runs `.ci/run`, which installs what these commands need and then calls `make check`.
+The default template is `templates/sg13g2.toml`, and every built view goes under `build/`. One slice can be built on its own, for example `gusset build gus_tap_row`. `gusset place gus_bit1r1w` places the bit cell's rows and writes `build/place/gus_bit1r1w.json` with a GDS for looking at, and `doc/generator.rst` lists its other options and the rules the placement holds. CI runs `.ci/run`, which installs what these commands need and then calls `make check`.
 
 ## Tools
 
@@ -17,7 +17,7 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 |---|---|
 | `signoff` | the project's sign-off command (`signoff run signoff/slices.toml`). Only a last line of SIGNOFF PASS is signed off. |
 | KLayout's Python module (klayout 0.30.12) | drawing and reading layouts with klayout.db |
-| z3 (z3-solver 4.13.3.0, pinned) | placing and routing the slices |
+| z3 (z3-solver 4.13.3.0, pinned) | placing the slices' devices |
 | ngspice 45 | benches, with the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) |
 | Magic and Netgen | used by `signoff` |
 | Python 3.11 or newer, with pytest | the package and its tests |
@@ -26,20 +26,33 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 
 | path | contents |
 |---|---|
-| `gusset/` | the generator (kit, template and netlist readers, solver, drawing, views) |
-| `cells/` | SPICE schematics of the slices and the bit cell's behavioural Verilog |
+| `gusset/` | the generator (kit, template, netlist and floorplan readers, placement stage, drawing, views) |
+| `cells/` | SPICE schematics of the slices, the bit cell's floorplan file and its behavioural Verilog |
 | `templates/` | the template, every shared dimension with its unit and reason |
 | `benches/` | ngspice decks and runners for our own spec rows |
 | `lef/`, `liberty/`, `verilog/` | committed copies of generated views, each headed by a line naming its generator |
 | `signoff/` | sign-off configurations and the pending list |
 | `tests/` | pytest tests, with inputs in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | the design review table (`doc/design_review.rst`), datasheets and studies |
+| `doc/` | the generator (`doc/generator.rst`), the design review table (`doc/design_review.rst`), datasheets and studies |
 | `.ci/run` | the CI entry point |
 | `build/` | everything the build writes, never committed |
 
 ## Status
 
-The three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated and pass drc, lvs, pex and lef in `signoff run signoff/slices.toml`. The bit cell's circuit is sized and its parked-bitline bench passes on the schematic, but the z3 model finds no placement and routing of it at 5.28 by 5.04 um: `gusset build gus_bit1r1w` ends unsat (rlimit count about 40 million), so the bit cell has no layout yet and its sign-off rows stand in `signoff/pending`. In one run outside CI, a small inverter (`tests/cases/solve/inv.spice`) placed, routed and drawn by the same code passed `signoff run --only drc,lvs`, so the drawing is not what stops the bit cell; CI does not repeat that run. The bit cell's width, height and area from the sign-off report and the least bit pitch the solver accepts are not known yet.
+The three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated and pass drc, lvs, pex and lef in `signoff run signoff/slices.toml`. The bit cell's circuit is sized and its parked-bitline bench passes on the schematic. Its rows are placed at 5.28 by 5.04 um by the placement stage, with its floorplan file and the template's bitline tracks, but the routing stage is not built yet, so the bit cell has no layout and its sign-off rows stand in `signoff/pending`. The `pitch_too_small` fault of the sign-off run refutes the rows one 5 nm step under their least pitch.
+
+The placement stage gives these pitches for the bit cell's rows. "Rules only" drops the floorplan file and frees the bitline tracks. Each figure comes from `gusset place gus_bit1r1w` with the options shown, run outside CI on one core of an 8-core machine that was running five other placements.
+
+| slice height | least pitch, rules only | least pitch, with the floorplan and the template's tracks | command |
+|---|---|---|---|
+| 5.04 um | 4.590 um (4.585 um unsat, rlimit count 68,890,512) | 5.130 um (5.125 um unsat) | `--rules-only --least 4.585 4.59`, and `--least 4.00 5.28` |
+| 5.46 um | 4.590 um (4.585 um unsat, rlimit count 72,892,594) | not run, because the floorplan is set for 5.04 um | `--rules-only --height 5.46 --least 4.00 5.28` |
+| 5.88 um | 4.590 um (4.585 um unsat, rlimit count 73,990,518) | not run | `--rules-only --height 5.88 --least 4.00 5.28` |
+| 6.30 um | 4.590 um (4.585 um unsat, rlimit count 70,069,130) | not run | `--rules-only --height 6.30 --least 4.00 5.28` |
+
+The least pitch does not move with the height. We read this as the VSS row setting it: every VSS source must sit in the row next to the VSS rail, so the four nMOS drains of X0 to X3 share that row and keep the node spacing along it. The bisection took 9 to 11 minutes a height on one core. Every size of the plan's list (bit pitch 5.28 to 7.20 um by slice height 5.04 to 6.30 um) gives rows fit under the rules only (`gusset place gus_bit1r1w --search`, 20 sizes in 7 min 31 s on one core). Whether each size routes is open until the routing stage exists. The bit cell's width, height and area from the sign-off report are not known yet, and the 26.6 um2 estimate of the plan stands unmeasured.
+
+A placement-only GDS of the bit cell at 5.28 by 5.04 um was run once through the kit's KLayout DRC outside CI (`run_drc.py` of the kit). It showed only the density rules, which do not apply to a lone cell, and M1.d on the lone contact landings, which the routing stage grows into wires. That GDS is never signed off.
 
 ## Open items
 
@@ -51,12 +64,22 @@ CI must finish within 60 minutes on a machine with two cores. Simulation with th
 
 | step | budget on two cores | measured wall time | cores | run that measured it |
 |---|---|---|---|---|
-| installs | 2 min | 13 s | 1 | `.ci/run` on a clean clone, 8-core session machine |
-| unit tests and solver proofs | 3 min | 3 s | 1 | the same run (`pytest -q tests`, 215 tests) |
-| build and extract every slice and the array | 4 min | 45 s (taps under 1 s, the bit cell's z3 solve 44.7 s to unsat); no extraction, because the bit cell has no layout | 1 | `gusset build` in the same clone |
+| installs | 2 min | 16 s | 2 | `.ci/run` on a clean clone with an empty HOME, held to two cores of the 8-core session machine with taskset |
+| unit tests and solver proofs | 3 min | 2 min 50 s (269 tests, most of it the bit cell's two proof tests at 4.59 and 4.585 um) | 2 | the same run |
+| build and extract every slice and the array | 4 min | 8.5 s for `make slices` (taps under 1 s each, the bit cell placed in about 4 s and then stopped, because the routing stage is not built) and 4 s for `make place`; no extraction, because the bit cell has no layout | 2 | the same clone |
 | characterise four slices at three corners | 12 min | not run yet | | |
 | array timing model | 1 min | not run yet | | |
-| `signoff run signoff/slices.toml`, with faults | 12 min | 8.9 s wall, 16.9 s of CPU (three taps judged, no fault listed yet) | 8 available | `signoff run` in the same clone |
+| `signoff run signoff/slices.toml`, with faults | 12 min | 2 min 9 s, of which 110 s is the `pitch_too_small` fault (a rules-only placement at 5.28 um on the clean copy and the unsat proof at 4.585 um) | 2 | the same clone |
 | `signoff run signoff/rf16x8.toml`, with short-window benches | 12 min | not run yet | | |
 | OpenROAD flow of the block | 6 min | not run yet | | |
 | `signoff run signoff/regfile.toml` | 8 min | not run yet | | |
+
+These are wall times of single placements, each on one core of the 8-core session machine, most of them while other placements ran beside them.
+
+| run | wall time |
+|---|---|
+| the bit cell with its floorplan at 5.28 by 5.04 um (`gusset place gus_bit1r1w`) | 3.4 to 6.7 s |
+| the bit cell under the rules only at 5.28 by 5.04 um | 33 to 46 s |
+| the unsat proof at 4.585 by 5.04 um under the rules only | 70 to 85 s (73 s inside the CI sign-off run) |
+| the search over the plan's 20 sizes (`--search`) | 7 min 31 s |
+| one least-pitch bisection under the rules only (`--least 4.00 5.28`, ten placements) | 9 min 27 s to 10 min 39 s |
