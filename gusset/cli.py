@@ -82,7 +82,7 @@ def run_place(setup, pitch=None, height=None, rules_only=False, rlimit=place.RLI
     placement = model.solve()
     summary = dict(cell=setup.cell_name, result="placed" if placement else "unsat",
                    rules_only=rules_only,
-                   floorplan=None if rules_only or setup.floorplan() is None else str(setup.floorplan_path),
+                   floorplan=None if model.floorplan is None else str(setup.floorplan_path),
                    pitch_um=round(model.frame.width * model.rules.grid, 3),
                    height_um=round(model.frame.height * model.rules.grid, 3),
                    rlimit=rlimit, rlimit_count=model.rlimit_used, solve_seconds=round(model.seconds, 1),

@@ -99,7 +99,7 @@ def test_sensitive_pairs_hold_the_mixed_pairs():
     assert len(pairs) == 6
 
 
-# least pitch of small cells against a count by hand
+# least pitch of small cells against a count from the rule values
 
 def test_inverter_least_pitch_matches_hand_count(rules):
     row = 2 * rules.end_region + rules.steps(0.13) + 2 * rules.act_edge
