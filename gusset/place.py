@@ -287,7 +287,9 @@ class PlacementModel:
         return self._or(terms)
 
     def side_nets(self, i, side):
-        return {self.net_of(i, side, False), self.net_of(i, side, True)}
+        """Nets a side can carry, in a fixed order, so the model is the same whatever Python's hash seed."""
+        nets = (self.net_of(i, side, False), self.net_of(i, side, True))
+        return nets[:1] if nets[0] == nets[1] else nets
 
     def _sharing(self):
         devices = self.devices
@@ -295,7 +297,7 @@ class PlacementModel:
         self.share = {}
         self.plain = {}
         for (i, j), adjacent in self.adjacent.items():
-            nets = self.side_nets(i, 1) & self.side_nets(j, 0)
+            nets = [net for net in self.side_nets(i, 1) if net in self.side_nets(j, 0)]
             if not nets:
                 continue
             share = self._bool(f"share_{devices[i].name}_{devices[j].name}")
@@ -533,7 +535,7 @@ class PlacementModel:
         self.straps = []
         for i in range(count):
             for side in (0, 1):
-                for net in self.side_nets(i, side) & set(SUPPLIES):
+                for net in [net for net in self.side_nets(i, side) if net in SUPPLIES]:
                     carries = self.side_is(i, side, net)
                     beside_rail = [z3.And(member, self.bottom[s] if net == "VSS" else self.top[s])
                                    for s, member in self.inrow[i].items()]
@@ -573,7 +575,7 @@ class PlacementModel:
                 self._add(z3.Or(t1 - t2 >= r.m2_pitch, t2 - t1 >= r.m2_pitch))
         for i in range(len(self.devices)):
             for side in (0, 1):
-                for net in self.side_nets(i, side) & set(self.tracks):
+                for net in [net for net in self.side_nets(i, side) if net in self.tracks]:
                     self._add(z3.Implies(self.side_is(i, side, net), self.contact[i][side] == self.tracks[net]))
 
     # hardening

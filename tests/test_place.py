@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -379,3 +380,20 @@ def test_z3_exception_is_a_clear_failure(template, rules):
     model.solver = Broken()
     with pytest.raises(place.PlaceError, match="inv: z3 failed"):
         model.solve()
+
+
+def test_placement_does_not_depend_on_the_hash_seed(tmp_path):
+    """The NOR's pull-downs can share Y or VSS; under these two seeds Python orders such a pair differently."""
+    counts = []
+    for seed in ("0", "3"):
+        work = project_copy(tmp_path / seed)
+        shutil.copy(CASES / "nor2.spice", work / "cells" / "nor2.spice")
+        template = work / "templates" / "sg13g2.toml"
+        text = template.read_text()
+        assert text.count("gus_bit1r1w = 3.40,") == 2
+        template.write_text(text.replace("gus_bit1r1w = 3.40,", "gus_bit1r1w = 3.40, nor2 = 3.40,"))
+        result = subprocess.run(GUSSET + ["place", "nor2", "--pitch", "2.0"], cwd=work, capture_output=True,
+                                text=True, env={**os.environ, "PYTHONHASHSEED": seed})
+        assert result.returncode == 0, result.stderr
+        counts.append(json.loads((work / "build" / "place" / "nor2.json").read_text())["rlimit_count"])
+    assert counts[0] == counts[1]
