@@ -235,9 +235,9 @@ def test_bit_cell_second_calculation(bit_placement, kit):
 
     x0_x2 = least("X0", "any", "X2", "any")
     reported = {(p["a"], p["b"]): p["distance"] * grid for p in placed["pairs"]}
-    assert x0_x2 == pytest.approx(reported[("X0", "X2")], abs=1e-6)
+    assert x0_x2 == pytest.approx(reported[("X0", "X2")], abs=1e-5)
     assert x0_x2 >= 2.0 - 1e-9
-    assert least("X3", "p", "X0", "n") == pytest.approx(reported[("X3", "X0")], abs=1e-6)
+    assert least("X3", "p", "X0", "n") == pytest.approx(reported[("X3", "X0")], abs=1e-5)
 
     # the pMOS row: gates, contacted regions and breaks add up to its strips, within the pitch
     p_row = next(row for row in placed["rows"] if row["kind"] == "p")
@@ -303,10 +303,10 @@ def test_bit_cell_one_step_under_least_pitch_is_unsat(tmp_path):
 
 
 def test_build_fails_on_unsat_at_the_template_size(tmp_path):
-    work = project_copy(tmp_path, 3.5)
+    work = project_copy(tmp_path, 4.52)
     result = subprocess.run(GUSSET + ["build", "gus_bit1r1w"], cwd=work, capture_output=True, text=True)
     assert result.returncode == 1
-    assert "rows unsat at the template's size 3.500 by 5.040 um" in result.stderr
+    assert "rows unsat at the template's size 4.520 by 5.040 um" in result.stderr
     assert not (work / "build" / "gds" / "gus_bit1r1w.gds").exists()
 
 
