@@ -136,7 +136,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - A floorplan order that needs 5.28 um where the rules alone fit 4.80 um would make the unsat test refute 5.275 um, a pitch the rules allow, so the proof would test the floorplan.
      - medium
      - The unsat proof runs with ``--rules-only``, which drops the floorplan file and frees the bitline tracks, because removing constraints can only turn unsat into sat. The least pitch is reported both ways. Floorplan files hold placement constraints only, and their reader refuses any other key.
-     - ``tests/test_place.py`` and the ``pitch_too_small`` fault, both without the floorplan. The case is real for the bit cell: its rows fit from 4.59 um under the rules alone and from 5.13 um with its floorplan and the template's bitline tracks (README). ``tests/test_floorplan.py`` refuses unknown keys.
+     - ``tests/test_place.py`` and the ``pitch_too_small`` fault, both without the floorplan. The case is real for the bit cell: its rows fit from 4.59 um under the rules alone but only from 5.28 um with its floorplan and the template's bitline tracks (README), so a proof with the floorplan would refute 5.275 um, a pitch the rules allow. ``tests/test_floorplan.py`` refuses unknown keys.
    * - G5
      - RWL is fixed on Metal3, and the shortest tree from a read gate is a stacked via whose Metal2 island is 0.058 um2 against Mn.d = 0.144 um2. No second net is involved, so no conflict between nets removes it, and DRC fails after a solved route.
      - medium

@@ -45,12 +45,12 @@ The placement stage gives these pitches for the bit cell's rows. "Rules only" dr
 
 | slice height | least pitch, rules only | least pitch, with the floorplan and the template's tracks | command |
 |---|---|---|---|
-| 5.04 um | 4.590 um (4.585 um unsat, rlimit count 68,890,512) | 5.130 um (5.125 um unsat) | `--rules-only --least 4.585 4.59`, and `--least 4.00 5.28` |
-| 5.46 um | 4.590 um (4.585 um unsat, rlimit count 72,892,594) | not run, because the floorplan is set for 5.04 um | `--rules-only --height 5.46 --least 4.00 5.28` |
-| 5.88 um | 4.590 um (4.585 um unsat, rlimit count 73,990,518) | not run | `--rules-only --height 5.88 --least 4.00 5.28` |
-| 6.30 um | 4.590 um (4.585 um unsat, rlimit count 70,069,130) | not run | `--rules-only --height 6.30 --least 4.00 5.28` |
+| 5.04 um | 4.590 um (4.585 um unsat, rlimit count 90,669,178) | 5.280 um (5.275 um unsat) | `--rules-only --least 4.585 4.59`, and `--least 4.00 5.28` |
+| 5.46 um | 4.590 um (4.585 um unsat, rlimit count 60,754,965) | not run, because the floorplan is set for 5.04 um | `--rules-only --height 5.46 --least 4.585 4.59` |
+| 5.88 um | 4.590 um (4.585 um unsat, rlimit count 86,097,376) | not run | `--rules-only --height 5.88 --least 4.585 4.59` |
+| 6.30 um | 4.590 um (4.585 um unsat, rlimit count 71,540,238) | not run | `--rules-only --height 6.30 --least 4.585 4.59` |
 
-The least pitch does not move with the height. We read this as the VSS row setting it: every VSS source must sit in the row next to the VSS rail, so the four nMOS drains of X0 to X3 share that row and keep the node spacing along it. The bisection took 9 to 11 minutes a height on one core. Every size of the plan's list (bit pitch 5.28 to 7.20 um by slice height 5.04 to 6.30 um) gives rows fit under the rules only (`gusset place gus_bit1r1w --search`, 20 sizes in 7 min 31 s on one core). Whether each size routes is open until the routing stage exists. The bit cell's width, height and area from the sign-off report are not known yet, and the 26.6 um2 estimate of the plan stands unmeasured.
+The least pitch does not move with the height. We read this as the VSS row setting it: every VSS source must sit in the row next to the VSS rail, so the four nMOS drains of X0 to X3 share that row and keep the node spacing along it. Each pair of placements took 1 min 49 s to 2 min 33 s on one core. An earlier revision of the model, with the same constraints, bisected from 4.00 to 5.28 um at every height of the list and found 4.590 um each time. Every size of the plan's list (bit pitch 5.28 to 7.20 um by slice height 5.04 to 6.30 um) gives rows fit under the rules only (`gusset place gus_bit1r1w --search`, 20 sizes in 5 min 57 s on one core). Whether each size routes is open until the routing stage exists. The bit cell's width, height and area from the sign-off report are not known yet, and the 26.6 um2 estimate of the plan stands unmeasured.
 
 A placement-only GDS of the bit cell at 5.28 by 5.04 um was run once through the kit's KLayout DRC outside CI (`run_drc.py` of the kit). It showed only the density rules, which do not apply to a lone cell, and M1.d on the lone contact landings, which the routing stage grows into wires. That GDS is never signed off.
 
@@ -74,12 +74,12 @@ CI must finish within 60 minutes on a machine with two cores. Simulation with th
 | OpenROAD flow of the block | 6 min | not run yet | | |
 | `signoff run signoff/regfile.toml` | 8 min | not run yet | | |
 
-These are wall times of single placements, each on one core of the 8-core session machine, most of them while other placements ran beside them.
+These are wall times of single placements, each on one core of the 8-core session machine while other placements ran on other cores.
 
 | run | wall time |
 |---|---|
-| the bit cell with its floorplan at 5.28 by 5.04 um (`gusset place gus_bit1r1w`) | 3.4 to 6.7 s |
-| the bit cell under the rules only at 5.28 by 5.04 um | 33 to 46 s |
-| the unsat proof at 4.585 by 5.04 um under the rules only | 70 to 85 s (73 s inside the CI sign-off run) |
-| the search over the plan's 20 sizes (`--search`) | 7 min 31 s |
-| one least-pitch bisection under the rules only (`--least 4.00 5.28`, ten placements) | 9 min 27 s to 10 min 39 s |
+| the bit cell with its floorplan at 5.28 by 5.04 um (`gusset place gus_bit1r1w`) | 3.6 to 10.4 s |
+| the bit cell under the rules only at 5.28 by 5.04 um | 57 to 62 s |
+| the unsat proof at 4.585 um under the rules only, at the four heights of the list | 62 to 91 s (91 s at 5.04 um) |
+| the search over the plan's 20 sizes (`--search`) | 5 min 57 s |
+| the least pitch with the floorplan (`--least 4.00 5.28`, ten placements) | 1 min 17 s |
