@@ -52,7 +52,7 @@ The placement stage gives these pitches for the bit cell's rows. "Rules only" dr
 
 The least pitch does not move with the height. We read this as the VSS row setting it: every VSS source must sit in the row next to the VSS rail, so the four nMOS drains of X0 to X3 share that row and keep the node spacing along it. Each pair of placements took 1 min 49 s to 2 min 33 s on one core. An earlier revision of the model, with the same constraints, bisected from 4.00 to 5.28 um at every height of the list and found 4.590 um each time. Every size of the plan's list (bit pitch 5.28 to 7.20 um by slice height 5.04 to 6.30 um) gives rows fit under the rules only (`gusset place gus_bit1r1w --search`, 20 sizes in 5 min 57 s on one core). Whether each size routes is open until the routing stage exists. The bit cell's width, height and area from the sign-off report are not known yet, and the 26.6 um2 estimate of the plan stands unmeasured.
 
-A placement-only GDS of the bit cell at 5.28 by 5.04 um was run once through the kit's KLayout DRC outside CI (`run_drc.py` of the kit). It showed only the density rules, which do not apply to a lone cell, and M1.d on the lone contact landings, which the routing stage grows into wires. That GDS is never signed off.
+Outside CI, the placement-only GDS of the bit cell at 5.28 by 5.04 um, both with its floorplan and under the rules only, went through the kit's KLayout DRC (`run_drc.py` of the kit). Each run showed only the density rules, which do not apply to a lone cell, and M1.d on the lone contact landings, which the routing stage is to grow into wires. That GDS is never signed off.
 
 ## Open items
 
