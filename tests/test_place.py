@@ -136,6 +136,8 @@ def test_pair_one_step_over_and_under_the_node_spacing(template, rules):
     assert placed is None
     _, placed = solve(case("pair"), template, rules, pitch=round(pitch - 0.005, 3))
     assert placed is None
+    _, placed = solve(case("pair"), with_spacing(template, 1.995), rules, pitch=round(pitch - 0.005, 3))
+    assert placed is not None
 
 
 # limits and bad input
