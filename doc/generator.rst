@@ -1,7 +1,7 @@
 Generator
 =========
 
-``gusset build CELL`` reads the schematic, the template and the kit's rule values, places the devices, routes the wires and draws the slice. Placement and routing are two stages. The placement stage is built and described here. The routing stage is not built yet (``brief:release1:gus_bit1r1w_layout``), so ``gusset build`` of the bit cell stops after a successful placement with an error that says so.
+``gusset build CELL`` reads the schematic, the template and the kit's rule values, places the devices, routes the wires and draws the slice. Placement and routing are two stages, both described here. The routing stage is built, but it has not yet routed the bit cell at any size tried (see Routing status below), so ``gusset build gus_bit1r1w`` fails after the router gives up, with a message that names the nets left unrouted.
 
 Placement stage
 ---------------
@@ -45,7 +45,7 @@ Constraints
    * - node spacing
      - Every two diffusion regions of a sensitive pair keep the template's node spacing as an edge distance. For rows dy apart the horizontal gap must reach the rounded-up root of spacing squared less dy squared, exactly, through a table of steps of that function. The six pairs are X0 with X2, X1 with X3 (any kind), and the pMOS drain of Xi with the nMOS drain of X(i+1).
    * - pin access
-     - A bitline contact sits under its net's Metal2 track. A VSS contact lies in the lowest row and a VDD contact in the highest, and its Metal1 strap to the rail keeps M1.b in x from every poly contact in that gap. The template names no mid-cell rail, so the model has none.
+     - A bitline contact sits under its net's Metal2 track. A VSS contact lies in the lowest row and a VDD contact in the highest, and its Metal1 strap to the rail keeps M1.b in x from every poly contact in that gap. The template names no mid-cell rail, so the model has none. In a row next to a rail, every poly contact lies in the gap away from the rail, because the supply straps that cross the rail's gap leave a contact there no way out.
 
 Where a check would need the exact x of a far contact, the model takes the simpler y rule above, which is stricter. Two rules are held this way. The poly contact's Metal1 always clears the contact Metal1 of the rows beside its gap in y, where a far contact would allow it to sit lower, and the gap between two neighbouring rows always holds an end cap and Gat.d, even where no gate faces the other row's Activ. The first can cost up to 35 nm on each side of a gap, against Cnt.e alone, and the second up to 40 nm, against Act.b alone. An unsat answer is therefore the rules' own within this layout style, not a proof over every possible layout.
 
@@ -72,9 +72,57 @@ Commands
      - Places the slice at the template's size with its floorplan file and the template's bitline tracks. Writes ``build/place/CELL.json`` and, when the rows fit, ``build/place/CELL.gds`` for looking at. That GDS holds devices, poly contacts and their least Metal1, no wires, and is never signed off.
    * - ``gusset place CELL --rules-only``
      - The same without the floorplan file and with free bitline tracks. Removing constraints can only turn unsat into sat, so an unsat answer here is the rules' own. It exits with 2 on unsat.
-   * - ``gusset place CELL --search``
-     - Places the plan's size list (bit pitch 5.28 to 7.20 um by slice height 5.04 to 6.30 um) in order of area under the rules only, one line a size: rows fit, or rows unsat (proved).
+   * - ``gusset place CELL --search [--jobs N]``
+     - Takes the plan's size list (bit pitch 5.28 to 7.20 um by slice height 5.04 to 6.30 um) in order of area, N sizes at once, one worker process a size. Each size is first placed under the rules only; unsat there is "rows unsat (proved)". Otherwise the floorplan's placement with free bitline tracks is routed, which gives "routed" or "router gave up (not proved)". A floorplan that does not fit gives "floorplan rows unsat (not proved)". The table ends with the count of each label and is written to ``build/route/CELL.search.json``.
    * - ``gusset place CELL --least LOW HIGH``
      - Bisects the pitch on the grid between an unsat LOW and a fitting HIGH, at the template's height or ``--height``, with the floorplan or ``--rules-only``.
    * - ``gusset build CELL``
-     - Solves exactly the template's size and fails on unsat, unknown or a hit limit. The tap slices are drawn directly.
+     - Places exactly the template's size with the floorplan and the template's bitline tracks, routes it and draws ``build/gds/CELL.gds`` and ``build/lef/CELL.lef``. It fails on unsat, unknown, a hit limit or a router give-up, and leaves no GDS behind. ``build/route/CELL.json`` holds every tree. The tap slices are drawn directly.
+
+Routing stage
+-------------
+
+``gusset/route.py`` builds a routing graph from the placement. Its columns are the template's bitline tracks, every diffusion contact, every poly contact and every gate, and its rows are the wordline tracks, the rail centres, the contact rows, the poly contacts and the two ends of every gate. Columns or rows closer than 12 grid steps merge, in that order of precedence, and gaps are filled to at most 60 steps across and 50 steps up. Every column and row carries a node on GatPoly, Metal1, Metal2 and Metal3. Edges are wires between neighbouring nodes of one layer, a poly contact (Cont with its 0.30 um poly pad) between GatPoly and Metal1, and Via1 and Via2 between metals. Every edge holds the exact shapes it draws, so the drawing is the edges of the chosen trees and nothing more.
+
+The template's fixed wires are in the graph from the start: the rails on Metal1, the bitlines on Metal2, and the read wordline on Metal3 across the slice. The four write wordline tracks are reserved on Metal3, because the tiler runs them over the cell. The cell's WWL port is a Metal2 spine across those tracks, so the tiler can drop a Via2 on the track of the column position. The router chooses the spine's column, because each column is a candidate edge.
+
+Two edges clash when their shapes on one layer come closer than the kit's spacing, measured as a Euclidean distance between rectangles. Different nets may never hold clashing edges. An edge that clashes with a fixed wire is open to that wire's net only.
+
+A negotiated-congestion router (PathFinder) routes every net. Each iteration rips up and routes every net again, in a fixed order, as a Steiner tree grown by Dijkstra searches from the tree to the nearest unjoined pin. The cost of an edge grows with the other nets that hold clashing edges (present cost, capped) and with how often it clashed before (history cost). A net's own edges that come near each other without touching are avoided in the search, because they would leave a notch. After the search, islands under the kit's least area are lengthened with the cheapest wire beside them. Each tree is then checked alone with its fixed pads and lines (``check_tree``): least area, holes, width, same-net spacing, cut spacing and the end caps of every cut. A refused tree puts a cost on its offending edges, and the net is routed again in the next iteration. The rounds, the iterations and every cost are fixed numbers in ``gusset/route.py``.
+
+Where the router ends with clashes, ``gusset/window.py`` solves the window around them exactly with OR-Tools CP-SAT (pinned 9.14.6206, one worker, seed 1, bounded by ``max_deterministic_time``). Each edge of the window has one boolean for each net that may use it, the trees outside are fixed, every net is joined by a flow, and the router's last result is the hint. A solution whose trees ``check_tree`` refuses is cut off and the window is solved again. An INFEASIBLE window puts history costs on its clashes and the router runs again, for a fixed number of rounds. INFEASIBLE after the last round, UNKNOWN or a hit limit fails the build with a message that names the cell and the nets left unrouted, and is never taken as a verdict on the size.
+
+Rules held by the routing stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - rule
+     - how it is held
+   * - M1.a, Mn.a, Gat.a
+     - Every wire is drawn at the kit's least width. ``check_tree`` measures the width of each net's merged shapes.
+   * - M1.b, Mn.b, Gat.b, Cnt.b, V1.b, Vn.b
+     - Between nets, as clashes (a router cost, a constraint of the exact window). Within a net, by ``check_tree`` on the merged shapes, which catches notches as well.
+   * - M1.e, Mn.e
+     - Against a fixed line wider than M1.e's width, a shape with a parallel run over M1.e's length, or any wire running along the line, keeps the wide-metal space.
+   * - V1.c, V1.c1, Vn.c, Vn.c1, Mn.c, M1.c1
+     - Every cut edge carries its landings, with end caps along x or along y (two orientations for Via1 and Via2, and for the Metal1 of a poly contact). ``check_tree`` checks the end caps of every routed cut on the merged metal.
+   * - M1.d, Mn.d, Gat.e
+     - ``check_tree`` measures each island of a net with its fixed pads, so a lone stacked via is refused before selection (design review G5). The router lengthens short islands first.
+   * - M1.i, Mn.i
+     - ``check_tree`` measures every hole in a net's shapes.
+   * - Gat.d, Cnt.d, Cnt.e
+     - A poly edge within Gat.d of any Activ is open to no net. A new poly contact carries a pad of Cnt.a + 2 Cnt.d, which keeps Gat.d from Activ, so its contact keeps Cnt.e. A poly wire that comes near its own net's gates without touching them is refused, because it would leave a poly notch.
+   * - stacked cuts
+     - The kit's deck has no rule against a Via1 on a Cont or a Via2 on a Via1, so the graph allows them. The landings of each cut still meet area and end caps through ``check_tree``.
+   * - slice edges
+     - Routed shapes stay half a space inside the slice, so any neighbour may abut. The fixed lines of the template run to the edges and join by abutment.
+
+The kit has no end-of-line rule for Metal1 to Metal3, so none is modelled.
+
+Routing status
+~~~~~~~~~~~~~~
+
+The inverter and the two-input NAND of ``tests/cases/place`` route in a few iterations, and the kit's DRC deck finds only density rules on the routed inverter. The bit cell does not route yet. At 5.28 by 5.04 um and at the larger sizes tried outside CI (6.24 by 5.88, 6.72 by 5.88, 6.72 by 6.30 and 7.20 by 6.30 um), the router still left 100 to 500 clashing edge pairs after 150 iterations, and trees of most nets were refused for same-net spacing. The placement fixes the pin access of the bitline and supply contacts, but the tight rows leave almost no Metal1 between them, so nearly every cross-coupled DICE connection has to climb to Metal3. Until the bit cell routes, its layout rows stay in ``signoff/pending``.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .place import STORAGE
+from .place import STORAGE, SUPPLIES
 
 
 class DrawError(Exception):
@@ -101,6 +101,27 @@ def guard_bars(canvas, rules, template, width, height, bottom=True, top=True):
     return centres
 
 
+def poly_shapes(placement, rules):
+    """(net, box) of every gate with its end caps and of every poly pad."""
+    r = rules
+    rows = {row["slot"]: row for row in placement["rows"]}
+    half_pad = r.poly_pad // 2
+    shapes = []
+    for name, device in sorted(placement["devices"].items()):
+        row = rows[device["row"]]
+        pad = device["pad"]
+        x0, x1 = device["x"], device["x"] + device["l"]
+        y0, y1 = row["y"] - r.gate_ext, row["y"] + row["w"] + r.gate_ext
+        if pad["side"] == "above":
+            y1 = max(y1, pad["y"] + half_pad)
+        else:
+            y0 = min(y0, pad["y"] - half_pad)
+        shapes.append((device["gate"], (x0, y0, x1, y1)))
+        shapes.append((device["gate"], (pad["x"] - half_pad, pad["y"] - half_pad, pad["x"] - half_pad + r.poly_pad,
+                                        pad["y"] - half_pad + r.poly_pad)))
+    return shapes
+
+
 def draw_placement(placement, kit, rules, template, out_path):
     """Devices, poly contacts and their least Metal1 as placed, for looking at; no wire is routed."""
     r = rules
@@ -121,19 +142,10 @@ def draw_placement(placement, kit, rules, template, out_path):
         canvas.box("Activ", active["x0"], row["y"], active["x1"], row["y"] + row["w"])
 
     # gates, each with its poly contact, or one line for two gates
-    half_pad = r.poly_pad // 2
+    for _, box in poly_shapes(placement, r):
+        canvas.box("GatPoly", *box)
     for name, device in placement["devices"].items():
-        row = rows[device["row"]]
         pad = device["pad"]
-        x0, x1 = device["x"], device["x"] + device["l"]
-        y0, y1 = row["y"] - r.gate_ext, row["y"] + row["w"] + r.gate_ext
-        if pad["side"] == "above":
-            y1 = max(y1, pad["y"] + half_pad)
-        else:
-            y0 = min(y0, pad["y"] - half_pad)
-        canvas.box("GatPoly", x0, y0, x1, y1)
-        canvas.box("GatPoly", pad["x"] - half_pad, pad["y"] - half_pad, pad["x"] - half_pad + r.poly_pad,
-                   pad["y"] - half_pad + r.poly_pad)
         if pad["line_to"] is None or pad["side"] == "above":
             canvas.square("Cont", pad["x"], pad["y"], r.cnt)
             hx, hy = r.pad_landing
@@ -217,5 +229,60 @@ def draw_tap(kit, rules, template, name, out_path):
         m3 = r.m2_width
         canvas.box("Metal3", 0, y - m3 // 2, width, y - m3 // 2 + m3)
         canvas.pin("Metal3", net, 0, y - m3 // 2, width, y - m3 // 2 + m3)
+    canvas.write(out_path)
+    return out_path
+
+
+def draw_routed(placement, graph, trees, kit, rules, template, out_path):
+    """Placed devices and the chosen trees, drawn as solved; labels on the ports and storage nodes."""
+    r = rules
+    canvas = Canvas(kit, placement["cell"], r.grid)
+    width, height = placement["width"], placement["height"]
+    canvas.box("prBoundary", 0, 0, width, height, "boundary")
+    guard_bars(canvas, r, template, width, height)
+    rows = {row["slot"]: row for row in placement["rows"]}
+
+    # wells and implants
+    if any(row["kind"] == "p" for row in rows.values()):
+        guard = placement["guard"]
+        canvas.box("NWell", -r.nw_tap, placement["nwell"], width + r.nw_tap, height + r.nw_tap)
+        canvas.box("pSD", -r.psd_pact, placement["psd"], width + r.psd_pact, height - guard - r.psd_ntap)
+
+    for active in placement["actives"]:
+        row = rows[active["row"]]
+        canvas.box("Activ", active["x0"], row["y"], active["x1"], row["y"] + row["w"])
+    for _, box in poly_shapes(placement, r):
+        canvas.box("GatPoly", *box)
+
+    # fixed wires of the template and the diffusion contacts
+    drawn = set()
+    for net, layer, box in graph.fixed:
+        if layer in ("Activ", "GatPoly") or net.startswith("<") or net in SUPPLIES and layer == "Metal1" \
+                and box[2] - box[0] == width:
+            continue
+        if (layer, box) not in drawn:
+            drawn.add((layer, box))
+            canvas.box(layer, *box)
+    for region in placement["regions"]:
+        if region["contact"] is not None and region["net"] in STORAGE:
+            row = rows[region["row"]]
+            canvas.text("TEXT", "drawing", region["net"], region["contact"], row["y"] + row["w"] // 2)
+
+    # the trees as chosen
+    for net in sorted(trees):
+        for index in trees[net]:
+            for layer, box in graph.edges[index].shapes:
+                if (layer, box) not in drawn:
+                    drawn.add((layer, box))
+                    canvas.box(layer, *box)
+
+    # port labels on metal
+    for net in graph.ports:
+        if net in SUPPLIES:
+            continue
+        label = graph.label_of(net, trees.get(net, ()))
+        if label is None:
+            raise DrawError(f"{placement['cell']}: port {net} has no metal to carry its label")
+        canvas.pin(label[0], net, *label[1])
     canvas.write(out_path)
     return out_path

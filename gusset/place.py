@@ -94,13 +94,14 @@ def _internal_nets(cell):
 
 class PlacementModel:
     def __init__(self, cell, template, kit=None, rules=None, pitch=None, height=None, floorplan=None,
-                 tracks=None, sensitive=None, rlimit=RLIMIT):
+                 tracks=None, sensitive=None, rlimit=RLIMIT, access=False):
         if rules is None:
             rules = Rules.from_kit(kit)
         self.cell = cell
         self.rules = rules
         self.frame = frame_for(cell.name, template, rules, pitch, height)
         self.floorplan = floorplan
+        self.access = access
         self.fixed_tracks = {net: rules.steps(x) for net, x in (tracks or {}).items()}
         self.sensitive = sensitive if sensitive is not None else default_sensitive_pairs()
         self.rlimit = rlimit
@@ -396,6 +397,12 @@ class PlacementModel:
                             self.pad_y[i] - clear >= self.y[low] + self.row_w[low],
                             2 * (self.pad_y[i] - landing_y - r.m1_space - via_half)
                             >= 2 * self.y[low] + self.row_w[low])))
+                # pin access for routing: the supply straps of a row next to a rail leave its poly contacts
+                # no way out on the rail's side, so they face away from the rail, unless the row is the only one
+                if self.access:
+                    self._add(z3.Not(z3.And(self.inrow[i][s], self.up[i], self.top[s], z3.Not(self.bottom[s]))))
+                    self._add(z3.Not(z3.And(self.inrow[i][s], z3.Not(self.up[i]), self.bottom[s],
+                                            z3.Not(self.top[s]))))
                 self._add(z3.Implies(z3.And(self.inrow[i][s], self.up[i], self.top[s]),
                                      z3.And(self.pad_y[i] + clear <= frame.height - frame.guard,
                                             self.pad_y[i] + landing_y + r.m1_space <= frame.height - frame.rail)))
@@ -577,6 +584,22 @@ class PlacementModel:
             for side in (0, 1):
                 for net in [net for net in self.side_nets(i, side) if net in self.tracks]:
                     self._add(z3.Implies(self.side_is(i, side, net), self.contact[i][side] == self.tracks[net]))
+
+        # pin access for routing: a Via1 can rise from every signal contact and poly contact, because no
+        # bitline track lies within a Metal2 pitch of it
+        if not self.access:
+            return
+        for i in range(len(self.devices)):
+            for track in self.tracks.values():
+                self._add(z3.Or(self.pad_x[i] - track >= r.m2_pitch, track - self.pad_x[i] >= r.m2_pitch))
+            for side in (0, 1):
+                for net in self.side_nets(i, side):
+                    if net in self.tracks or net in SUPPLIES:
+                        continue
+                    centre = self.contact[i][side]
+                    for track in self.tracks.values():
+                        self._add(z3.Implies(z3.And(self.side_is(i, side, net), self.has_contact[i][side]),
+                                             z3.Or(centre - track >= r.m2_pitch, track - centre >= r.m2_pitch)))
 
     # hardening
     def _hardening(self):

@@ -25,8 +25,18 @@ RULE_NAMES = {
     "v1_space": "V1_b",
     "v1_enc": "V1_c",
     "v1_end": "V1_c1",
+    "m1_wide": "M1_e_w",
+    "m1_wide_space": "M1_e",
+    "m1_wide_run": "M1_e_cr",
     "m2_width": "Mn_a",
     "m2_space": "Mn_b",
+    "m2_enc": "Mn_c",
+    "m2_wide": "Mn_e_w",
+    "m2_wide_space": "Mn_e",
+    "m2_wide_run": "Mn_e_cr",
+    "v2": "Vn_a",
+    "v2_space": "Vn_b",
+    "v2_enc": "Vn_c",
     "v2_end": "Vn_c1",
     "psd_pact": "pSD_c",
     "psd_tap": "pSD_c1",
@@ -39,7 +49,8 @@ RULE_NAMES = {
     "nw_tap": "NW_e",
 }
 
-AREA_NAMES = {"m1_area": "M1_d", "m2_area": "Mn_d", "act_area": "Act_d", "gate_area": "Gat_e"}
+AREA_NAMES = {"m1_area": "M1_d", "m2_area": "Mn_d", "act_area": "Act_d", "gate_area": "Gat_e",
+              "m1_hole": "M1_i", "m2_hole": "Mn_i"}
 
 
 class RuleError(Exception):
@@ -69,8 +80,18 @@ class Rules:
     v1_space: int
     v1_enc: int
     v1_end: int
+    m1_wide: int
+    m1_wide_space: int
+    m1_wide_run: int
     m2_width: int
     m2_space: int
+    m2_enc: int
+    m2_wide: int
+    m2_wide_space: int
+    m2_wide_run: int
+    v2: int
+    v2_space: int
+    v2_enc: int
     v2_end: int
     psd_pact: int
     psd_tap: int
@@ -85,6 +106,8 @@ class Rules:
     m2_area: float
     act_area: float
     gate_area: float
+    m1_hole: float
+    m2_hole: float
 
     @classmethod
     def from_kit(cls, kit):
@@ -93,7 +116,7 @@ class Rules:
         rules = cls(grid=kit.grid, **values)
 
         # contacts and vias are centred on grid points, so their sizes must be even
-        for field in ("cnt", "v1"):
+        for field in ("cnt", "v1", "v2"):
             if getattr(rules, field) % 2:
                 raise RuleError(f"{kit.rules_path}: {RULE_NAMES[field]}: {getattr(rules, field)} grid steps "
                                 "is odd, so a contact cannot be centred on the grid")

@@ -362,14 +362,18 @@ def test_least_pitch_bisection_finds_the_hand_count(tmp_path, template):
         cli.least_pitch(setup, 5.04, True, 0.90, 1.00)
 
 
-def test_search_runs_the_size_list_in_order_of_area(tmp_path, template, capsys):
+def test_search_runs_the_size_list_in_order_of_area(tmp_path, template, capsys, monkeypatch):
+    """Four sizes of the list, given in an order that is not the order of area."""
+    monkeypatch.setattr(cli, "SEARCH_PITCHES", (5.76, 5.28))
+    monkeypatch.setattr(cli, "SEARCH_HEIGHTS", (5.04, 5.46))
     setup = inverter_setup(tmp_path, template)
-    rows = cli.run_search(setup)
+    rows = cli.run_search(setup, jobs=2)
     areas = [row["pitch_um"] * row["height_um"] for row in rows]
-    assert areas == sorted(areas) and len(rows) == 20
-    assert {row["result"] for row in rows} == {"rows fit"}
-    assert "rows fit" in capsys.readouterr().out
-    assert json.loads((setup.root / "build" / "place" / "inv.search.json").read_text()) == rows
+    assert areas == sorted(areas) and len(rows) == 4
+    assert {row["result"] for row in rows} == {"routed"}
+    output = capsys.readouterr().out
+    assert "routed: 4" in output and "router gave up (not proved): 0" in output
+    assert json.loads((setup.root / "build" / "route" / "inv.search.json").read_text()) == rows
 
 
 def test_z3_exception_is_a_clear_failure(template, rules):
