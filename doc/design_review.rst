@@ -121,7 +121,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - The ``pitch_too_small`` patch sets a pitch of 5.275 um. A build that searched a list of sizes would never solve 5.275 um, or would take its unsat as a cue to try the next size, and exit 0, so the fault would not be caught. Counting a router give-up as "too small" would also pass off a hit limit as a proof.
      - high
      - ``gusset build`` solves exactly the template's size and fails on unsat, unknown or a hit limit. The size search is a separate command (``gusset place CELL --search``) that labels each size. The fault's command places the bit cell and must print "rows unsat".
-     - The ``pitch_too_small`` fault in ``signoff/slices.toml``, and ``tests/test_place.py`` (a build at a pitch whose rows are unsat fails, and a tiny rlimit fails). The test of a router give-up failing the build comes with the routing stage (``brief:release1:gus_bit1r1w_layout``).
+     - The ``pitch_too_small`` fault in ``signoff/slices.toml``, and ``tests/test_place.py`` (a build at a pitch whose rows are unsat fails, and a tiny rlimit fails). ``tests/test_route.py`` makes the router give up on the inverter (one iteration, no legalising pass, no window) and expects a failure that names the cell and the nets, and ``tests/test_window.py`` expects the same for an INFEASIBLE window and for a tiny deterministic limit.
    * - G2
      - A guard bar's last contact 0.15 um from the bar end puts the contacts of two abutted slices 0.30 um apart, 0.14 um of gap against Cnt.b = 0.18 um, in every abutment of the array.
      - medium
@@ -141,9 +141,9 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - RWL is fixed on Metal3, and the shortest tree from a read gate is a stacked via whose Metal2 island is 0.058 um2 against Mn.d = 0.144 um2. No second net is involved, so no conflict between nets removes it, and DRC fails after a solved route.
      - medium
      - Each candidate tree is checked alone, with its final pads, for minimum area, same-net spacing and via end enclosure before the selection sees it.
-     - The router test with a lone stacked-via candidate and the bit cell's drc. Not built yet (``brief:review:G5_lone_candidate_check``).
+     - ``tests/test_route.py`` builds a lone Via1 and Via2 stack on a contact and expects ``check_tree`` to refuse it for Metal2 and Metal3 area, and checks that the routed inverter's trees are accepted. The bit cell's drc waits for its layout (``slices:drc:gus_bit1r1w``).
    * - G6
      - At 5.28 by 5.04 um a negotiated-congestion router left 25 to 39 conflicted nodes on four placements, and CP-SAT choosing among its candidate trees never found a legal set. With the supply and bitline contacts taken as joined, the router finished.
      - high
      - Pin access of the fixed nets is part of the placement: every bitline contact sits under its Metal2 track, every VSS contact in the row next to the VSS rail and every VDD contact in the row next to the VDD rail, with a clear strap to the rail, and two gates of one net in neighbouring rows may share one poly line. CP-SAT is to solve the router's conflicted windows exactly, and the size list runs to 7.20 by 6.30 um.
-     - ``tests/test_place.py`` checks the bit cell's bitline contacts on the template's tracks and its supply contacts in the rail rows. The routed size search table and the bit cell's drc and lvs come with the routing stage (``brief:review:G6_routed_size_search``, ``brief:release1:gus_bit1r1w_layout``).
+     - ``tests/test_place.py`` checks the bit cell's bitline contacts on the template's tracks and its supply contacts in the rail rows. The routing stage adds pin access rules to placements for routing (signal contacts and poly contacts a Metal2 pitch clear of the bitline tracks, poly contacts of the rail rows away from the rail) and solves windows with CP-SAT. The routed size search (``gusset place gus_bit1r1w --search``) labels every size, and none of the plan's list routes yet (README), so the bit cell's drc and lvs still wait (``brief:release1:gus_bit1r1w_layout``).

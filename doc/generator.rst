@@ -88,9 +88,11 @@ The template's fixed wires are in the graph from the start: the rails on Metal1,
 
 Two edges clash when their shapes on one layer come closer than the kit's spacing, measured as a Euclidean distance between rectangles. Different nets may never hold clashing edges. An edge that clashes with a fixed wire is open to that wire's net only.
 
-A negotiated-congestion router (PathFinder) routes every net. Each iteration rips up and routes every net again, in a fixed order, as a Steiner tree grown by Dijkstra searches from the tree to the nearest unjoined pin. The cost of an edge grows with the other nets that hold clashing edges (present cost, capped) and with how often it clashed before (history cost). A net's own edges that come near each other without touching are avoided in the search, because they would leave a notch. After the search, islands under the kit's least area are lengthened with the cheapest wire beside them. Each tree is then checked alone with its fixed pads and lines (``check_tree``): least area, holes, width, same-net spacing, cut spacing and the end caps of every cut. A refused tree puts a cost on its offending edges, and the net is routed again in the next iteration. The rounds, the iterations and every cost are fixed numbers in ``gusset/route.py``.
+A negotiated-congestion router (PathFinder) routes every net. Each iteration rips up and routes every net again, in a fixed order, as a Steiner tree grown by Dijkstra searches from the tree to the nearest unjoined pin. A search label is a node together with the edge it was reached by, so the two landing orientations of a cut are kept apart. The cost of an edge grows with the other nets that hold clashing edges (present cost, capped) and with how often it clashed before (history cost), and an edge that clashes with the first-hop edges of another net's pin pays extra, to keep pins reachable. The search skips an edge that comes near its own net's fixed shapes, its own tree, or an earlier edge of its own path without the edges between covering the gap, because each would leave a notch. Islands under the kit's least area are then lengthened with the cheapest wire beside them that adds no spacing problem. Each tree is checked alone with its fixed pads and lines (``check_tree``): least area, holes, width, same-net spacing, cut spacing and the end caps of every cut. A refused tree is built again around its offending edges a few times, and a tree still refused puts a cost on those edges for the next iteration.
 
-Where the router ends with clashes, ``gusset/window.py`` solves the window around them exactly with OR-Tools CP-SAT (pinned 9.14.6206, one worker, seed 1, bounded by ``max_deterministic_time``). Each edge of the window has one boolean for each net that may use it, the trees outside are fixed, every net is joined by a flow, and the router's last result is the hint. A solution whose trees ``check_tree`` refuses is cut off and the window is solved again. An INFEASIBLE window puts history costs on its clashes and the router runs again, for a fixed number of rounds. INFEASIBLE after the last round, UNKNOWN or a hit limit fails the build with a message that names the cell and the nets left unrouted, and is never taken as a verdict on the size.
+When the iterations end with clashes, legalising passes route the nets one at a time, each kept clear of the nets before it, with the history costs learnt so far. A net that finds no legal tree is routed once more with the others only costed, its blocked edges get history cost, it moves to the front of the order, and the pass starts again. A pass that places every net gives a legal routing by construction. The iterations, passes, rounds and every cost are fixed numbers in ``gusset/route.py``.
+
+Where the router ends with clashes, ``gusset/window.py`` solves the window around them exactly with OR-Tools CP-SAT (pinned 9.14.6206, one worker, seed 1, bounded by ``max_deterministic_time``). Each edge of the window has one boolean for each net that may use it, the trees outside are fixed, every net is joined by a flow, and the router's last result is the hint. Conflicting pairs are grouped into sets of edges that all clash with each other, with one net label for each set, which keeps the model small. A solution whose trees ``check_tree`` refuses is cut off and the window is solved again, up to a fixed count. An INFEASIBLE window puts history costs on its clashes, and the router iterates and legalises again, for a fixed number of rounds. INFEASIBLE after the last round, UNKNOWN or a hit limit fails the build with a message that names the cell and the nets left unrouted, and is never taken as a verdict on the size.
 
 Rules held by the routing stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -122,7 +124,12 @@ Rules held by the routing stage
 
 The kit has no end-of-line rule for Metal1 to Metal3, so none is modelled.
 
+Pin access for routing
+~~~~~~~~~~~~~~~~~~~~~~
+
+The placements that ``gusset build`` and the search route carry two rules beyond those of the placement stage (``PlacementModel(..., access=True)``, ``gusset place --access``). Every poly contact, and every diffusion contact of a net that is neither a bitline nor a supply, keeps a Metal2 pitch in x from every bitline track, so a Via1 can always rise from it. In a row next to a rail, every poly contact faces away from the rail, unless the row is the only one. Without them some pins of the bit cell had no way out at all, for example MR3's poly contact between the RBL and WBL_B tracks, or MN1's contact between row 0 and the VSS rail. Both rules are heuristics of routability, not kit rules, so the unsat proof and ``--rules-only`` leave them out.
+
 Routing status
 ~~~~~~~~~~~~~~
 
-The inverter and the two-input NAND of ``tests/cases/place`` route in a few iterations, and the kit's DRC deck finds only density rules on the routed inverter. The bit cell does not route yet. At 5.28 by 5.04 um and at the larger sizes tried outside CI (6.24 by 5.88, 6.72 by 5.88, 6.72 by 6.30 and 7.20 by 6.30 um), the router still left 100 to 500 clashing edge pairs after 150 iterations, and trees of most nets were refused for same-net spacing. The placement fixes the pin access of the bitline and supply contacts, but the tight rows leave almost no Metal1 between them, so nearly every cross-coupled DICE connection has to climb to Metal3. Until the bit cell routes, its layout rows stay in ``signoff/pending``.
+The inverter and the two-input NAND of ``tests/cases/place`` route in a few iterations, and the kit's KLayout DRC deck (``run_drc.py``, run outside CI) finds only the density rules on the routed inverter. The bit cell does not route yet. With the pin access rules its floorplan's rows no longer fit at 5.28 by 5.04 um, so ``gusset build gus_bit1r1w`` stops there. At 6.24 by 5.88 um and 7.20 by 6.30 um (runs outside CI, with the floorplan and with the rules alone, and with the middle rows held apart by bands), every pin can be reached and every net routes alone, but the nets together leave hundreds of clashing edge pairs after negotiation and the legalising passes stall on the long trees of the four DICE nodes, which each join three drains and three gates spread over every row. The README gives the size search. The next step is a floorplan that keeps each node's terminals close, so that fewer nets cross the bitline tracks on Metal3.

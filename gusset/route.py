@@ -28,30 +28,34 @@ FILL_X = 60
 FILL_Y = 50
 
 # router settings, all counts
-ITERATIONS = 80
-ROUNDS = 3
-ROUND_ITERATIONS = 40
+ITERATIONS = 12
+LEGAL_PASSES = 30
+ROUNDS = 1
+ROUND_ITERATIONS = 6
 WINDOW_LIMIT = 60.0
-WINDOW_HISTORY = 4.0
+TREE_ATTEMPTS = 4
 AREA_STEPS = 8
+PATH_MEMORY = 6
+
+# negotiation
 PRESENT_START = 0.5
 PRESENT_GROWTH = 1.5
 PRESENT_LIMIT = 100.0
 HISTORY_STEP = 1.0
 HISTORY_WEIGHT = 60.0
+LEGAL_HISTORY = 2.0
+WINDOW_HISTORY = 4.0
 CHECK_PENALTY = 300.0
 
-# base costs: a via is worth about 0.3 um of Metal1; poly and Metal2 across cost three times Metal1
+# base costs: a cut is worth about 0.3 um of Metal1, poly costs twice and Metal2 across three times
 VIA_COST = 60
+CONT_COST = 150
 SPINE_COST = 200
 NEAR_COST = 200
-PATH_MEMORY = 6
-TREE_ATTEMPTS = 4
-LEGAL_PASSES = 60
-LEGAL_HISTORY = 2.0
-CONT_COST = 150
-WIRE_FACTOR = {("GatPoly", "h"): 2.0, ("GatPoly", "v"): 2.0, ("Metal1", "h"): 1.0, ("Metal1", "v"): 1.0, ("Metal2", "v"): 1.2, ("Metal2", "h"): 3.0,
-               ("Metal3", "h"): 2.0, ("Metal3", "v"): 6.0}
+HALO_PIN = 40
+HALO_COST = 150
+WIRE_FACTOR = {("GatPoly", "h"): 2.0, ("GatPoly", "v"): 2.0, ("Metal1", "h"): 1.0, ("Metal1", "v"): 1.0,
+               ("Metal2", "v"): 1.2, ("Metal2", "h"): 3.0, ("Metal3", "h"): 2.0, ("Metal3", "v"): 6.0}
 
 
 class RouteError(Exception):
@@ -396,6 +400,16 @@ class Graph:
             if all(self.where(node)[0] == 0 for group in groups for node in group):
                 groups.append(metal1)
         self.pins = {net: groups for net, groups in sorted(pins.items()) if len(groups) >= 2}
+
+        # first-hop edges of small pins, which other nets should leave free
+        self.halo = [set() for _ in self.edges]
+        for net, groups in self.pins.items():
+            for group in groups:
+                if len(group) > HALO_PIN:
+                    continue
+                for node in group:
+                    for index, _ in self.adjacent[node]:
+                        self.halo[index].add(net)
         self.nets = sorted(self.pins, key=lambda net: (-max(len(group) for group in self.pins[net]), net))
 
     def spacing(self, layer, a, b):
@@ -487,6 +501,12 @@ class Graph:
         self.near = [sorted(found) for found in self.near]
         self.near_cut = [frozenset(found) for found in self.near_cut]
         self.near_set = [frozenset(found) for found in self.near]
+        spread = [set() for _ in self.edges]
+        for index, nets in enumerate(getattr(self, "halo", ())):
+            if nets:
+                for other in self.conflicts[index]:
+                    spread[other] |= nets
+        self.halo = [frozenset(nets) for nets in spread]
         for edge, nets, close, poly in zip(self.edges, blocked, near_fixed, near_poly):
             edge.blocked = frozenset(nets)
             edge.near = frozenset(close)
@@ -607,10 +627,9 @@ class Router:
     """Negotiated congestion (PathFinder): every net is ripped up and routed again each iteration, with a
     present cost on edges that clash with other nets and a history cost on edges that clashed before."""
 
-    def __init__(self, graph, iterations=ITERATIONS, trace=False):
+    def __init__(self, graph, trace=False):
         self.graph = graph
         self.trace = trace
-        self.iterations = iterations
         count = len(graph.edges)
         self.history = [0.0] * count
         self.pressure = [0] * count
@@ -676,6 +695,8 @@ class Router:
                 total = cost + self._cost(index, net)
                 if net in edge.near:
                     total += NEAR_COST
+                if edge.kind != "Spine" and len(graph.halo[index] - {net}):
+                    total += HALO_COST
                 if total < best.get((other, index), math.inf):
                     best[(other, index)] = total
                     back[(other, index)] = (node, arrived)
@@ -915,7 +936,7 @@ def route(graph, iterations=ITERATIONS, rounds=ROUNDS, window_limit=WINDOW_LIMIT
     """Route every net; clashes left by the router go to exact windows. Anything short of a legal set of
     accepted trees raises RouteError naming the cell and the nets left."""
     started = time.monotonic()
-    router = Router(graph, iterations, trace)
+    router = Router(graph, trace)
     done = router.iterate(iterations) or router.legalize(passes)
     report = []
     for _ in range(rounds):

@@ -114,8 +114,19 @@ def test_router_gives_up_with_a_clear_message(inverter):
         route.route(graph, iterations=1, rounds=0, passes=0)
 
 
-def test_routed_inverter_wires_keep_the_kit_spacing(routed_inverter, kit, rules):
-    graph, _, gds = routed_inverter
+@pytest.fixture(scope="module")
+def routed_nand(template, rules, kit, tmp_path_factory):
+    cell, placement = placed("nand2", template, rules, 2.5)
+    graph = route.Graph(placement, rules, template, cell.ports)
+    result = route.route(graph)
+    gds = tmp_path_factory.mktemp("route") / "nand2.gds"
+    draw.draw_routed(placement, graph, result.trees, kit, rules, template, gds)
+    return graph, result, gds
+
+
+@pytest.mark.parametrize("routed", ["routed_inverter", "routed_nand"])
+def test_routed_wires_keep_the_kit_spacing(routed, request, kit, rules):
+    graph, _, gds = request.getfixturevalue(routed)
     for layer, width, space in (("Metal1", rules.m1_width, rules.m1_space),
                                 ("Metal2", rules.m2_width, rules.m2_space),
                                 ("GatPoly", rules.gate_width, rules.gate_space)):

@@ -1,6 +1,6 @@
 # gusset
 
-gusset generates an upset-hardened register file of 16 words by 8 bits for IHP SG13G2, and later a small CAM, from full-custom slices. Each slice starts as a SPICE schematic in `cells/`. A z3 model places its transistors under the PDK's rules and our hardening rules, a routing stage is to wire them, and klayout.db draws the layout. The bit cell is a DICE latch with one write port and a differential read port, the periphery uses complementary pass-transistor logic, and the slices abut into an array macro that OpenROAD places beside standard-cell control logic.
+gusset generates an upset-hardened register file of 16 words by 8 bits for IHP SG13G2, and later a small CAM, from full-custom slices. Each slice starts as a SPICE schematic in `cells/`. A z3 model places its transistors under the PDK's rules and our hardening rules, a routing stage (a negotiated-congestion router with exact CP-SAT windows) wires them, and klayout.db draws the layout. The bit cell is a DICE latch with one write port and a differential read port, the periphery uses complementary pass-transistor logic, and the slices abut into an array macro that OpenROAD places beside standard-cell control logic.
 
 ## Getting started
 
@@ -18,6 +18,7 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 | `signoff` | the project's sign-off command (`signoff run signoff/slices.toml`). Only a last line of SIGNOFF PASS is signed off. |
 | KLayout's Python module (klayout 0.30.12) | drawing and reading layouts with klayout.db |
 | z3 (z3-solver 4.13.3.0, pinned) | placing the slices' devices |
+| OR-Tools CP-SAT (ortools 9.14.6206, pinned) and numpy 2.4.6 | exact routing windows, and the routing graph's clash tables |
 | ngspice 45 | benches, with the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) |
 | Magic and Netgen | used by `signoff` |
 | Python 3.11 or newer, with pytest | the package and its tests |
@@ -26,7 +27,7 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 
 | path | contents |
 |---|---|
-| `gusset/` | the generator (kit, template, netlist and floorplan readers, placement stage, drawing, views) |
+| `gusset/` | the generator (kit, template, netlist and floorplan readers, placement and routing stages, drawing, views) |
 | `cells/` | SPICE schematics of the slices, the bit cell's floorplan file and its behavioural Verilog |
 | `templates/` | the template, every shared dimension with its unit and reason |
 | `benches/` | ngspice decks and runners for our own spec rows |
@@ -39,7 +40,7 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 
 ## Status
 
-The three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated and pass drc, lvs, pex and lef in `signoff run signoff/slices.toml`. The bit cell's circuit is sized and its parked-bitline bench passes on the schematic. Its rows are placed at 5.28 by 5.04 um by the placement stage, with its floorplan file and the template's bitline tracks, but the routing stage is not built yet, so the bit cell has no layout and its sign-off rows stand in `signoff/pending`. The `pitch_too_small` fault of the sign-off run refutes the rows one 5 nm step under their least pitch.
+The three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated and pass drc, lvs, pex and lef in `signoff run signoff/slices.toml`. The bit cell's circuit is sized and its parked-bitline bench passes on the schematic. The placement stage places its rows at 5.28 by 5.04 um with its floorplan file and the template's bitline tracks. The routing stage is built and routes small cells (an inverter and a two-input NAND in the tests), but it has not routed the bit cell at any size tried, so the bit cell has no layout and its sign-off rows stand in `signoff/pending`. `gusset build gus_bit1r1w` places with the pin access rules that routing needs, finds the floorplan's rows unsat at 5.28 by 5.04 um with them, and fails there. The `pitch_too_small` fault of the sign-off run refutes the rows one 5 nm step under their least pitch under the rules alone.
 
 The placement stage gives these pitches for the bit cell's rows. "Rules only" drops the floorplan file and frees the bitline tracks. Each figure comes from `gusset place gus_bit1r1w` with the options shown, run outside CI on one core of an 8-core machine that was running five other placements.
 
@@ -50,7 +51,7 @@ The placement stage gives these pitches for the bit cell's rows. "Rules only" dr
 | 5.88 um | 4.590 um (4.585 um unsat, rlimit count 86,097,376) | not run | `--rules-only --height 5.88 --least 4.585 4.59` |
 | 6.30 um | 4.590 um (4.585 um unsat, rlimit count 71,540,238) | not run | `--rules-only --height 6.30 --least 4.585 4.59` |
 
-The least pitch does not move with the height. We read this as the VSS row setting it: every VSS source must sit in the row next to the VSS rail, so the four nMOS drains of X0 to X3 share that row and keep the node spacing along it. Each pair of placements took 1 min 49 s to 2 min 33 s on one core. An earlier revision of the model, with the same constraints, bisected from 4.00 to 5.28 um at every height of the list and found 4.590 um each time. Every size of the plan's list (bit pitch 5.28 to 7.20 um by slice height 5.04 to 6.30 um) gives rows fit under the rules only (`gusset place gus_bit1r1w --search`, 20 sizes in 5 min 57 s on one core). Whether each size routes is open until the routing stage exists. The bit cell's width, height and area from the sign-off report are not known yet, and the 26.6 um2 estimate of the plan stands unmeasured.
+The least pitch does not move with the height. We read this as the VSS row setting it: every VSS source must sit in the row next to the VSS rail, so the four nMOS drains of X0 to X3 share that row and keep the node spacing along it. Each pair of placements took 1 min 49 s to 2 min 33 s on one core. An earlier revision of the model, with the same constraints, bisected from 4.00 to 5.28 um at every height of the list and found 4.590 um each time. Every size of the plan's list (bit pitch 5.28 to 7.20 um by slice height 5.04 to 6.30 um) gives rows fit under the rules only (an earlier `gusset place gus_bit1r1w --search`, before it routed, 20 sizes in 5 min 57 s on one core). The bit cell's width, height and area from the sign-off report are not known yet, because it has no layout, and the 26.6 um2 estimate of the plan stands unmeasured.
 
 Outside CI, the placement-only GDS of the bit cell at 5.28 by 5.04 um, both with its floorplan and under the rules only, went through the kit's KLayout DRC (`run_drc.py` of the kit). Each run showed only the density rules, which do not apply to a lone cell, and M1.d on the lone contact landings, which the routing stage is to grow into wires. That GDS is never signed off.
 
