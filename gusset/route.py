@@ -36,6 +36,8 @@ WINDOW_LIMIT = 60.0
 TREE_ATTEMPTS = 4
 AREA_STEPS = 8
 PATH_MEMORY = 6
+SEARCH_LABELS = 40000
+GUESS_WEIGHT = 1.5
 
 # negotiation
 PRESENT_START = 0.5
@@ -259,10 +261,30 @@ class Graph:
             for j in range(self.ny):
                 for k in range(len(LAYERS)):
                     self.exists.add(self.node(k, i, j))
+        self.plain_nodes = len(LAYERS) * self.nx * self.ny
+        self.node_x = [0] * self.plain_nodes
+        self.node_y = [0] * self.plain_nodes
+        for node in range(self.plain_nodes):
+            _, i, j = self.where(node)
+            self.node_x[node], self.node_y[node] = self.xs[i], self.ys[j]
         self.spine_nodes = {}
         for number, net in enumerate(sorted(self.spines)):
             self.spine_nodes[net] = len(LAYERS) * self.nx * self.ny + number
             self.exists.add(self.spine_nodes[net])
+
+    def target_boxes(self, targets):
+        """Bounding boxes of the target nodes by layer-free position, for the search's distance guess."""
+        groups = {}
+        for node, group in targets.items():
+            if node >= self.plain_nodes:
+                return [(-10 ** 9, -10 ** 9, 10 ** 9, 10 ** 9)]
+            groups.setdefault(group, []).append(node)
+        boxes = []
+        for nodes in groups.values():
+            xs = [self.node_x[node] for node in nodes]
+            ys = [self.node_y[node] for node in nodes]
+            boxes.append((min(xs), min(ys), max(xs), max(ys)))
+        return boxes or [(-10 ** 9, -10 ** 9, 10 ** 9, 10 ** 9)]
 
     def node(self, layer, i, j):
         return (layer * self.nx + i) * self.ny + j
@@ -547,6 +569,13 @@ class Graph:
         return max(metals, key=lambda shape: ((shape[1][2] - shape[1][0]) * (shape[1][3] - shape[1][1]),
                                               shape[1]))
 
+    def allowed(self, net):
+        """usable() of every edge for one net, as a list."""
+        cache = self.__dict__.setdefault("_allowed", {})
+        if net not in cache:
+            cache[net] = [self.usable(index, net) for index in range(len(self.edges))]
+        return cache[net]
+
     def usable(self, index, net):
         """Free of other nets' fixed wires, and leaving no poly notch against the net's own gates."""
         edge = self.edges[index]
@@ -664,14 +693,29 @@ class Router:
         graph = self.graph
         hard = self.hard
         start = -1
+        positioned = hasattr(graph, "node_x")
+        boxes = graph.target_boxes(targets) if positioned else []
+        allowed = graph.allowed(net)
+        near_any = graph.near_set
+
+        def guess(node):
+            if not positioned or node >= graph.plain_nodes:
+                return 0.0
+            x, y = graph.node_x[node], graph.node_y[node]
+            return GUESS_WEIGHT * min(max(0, x0 - x, x - x1) + max(0, y0 - y, y - y1) for x0, y0, x1, y1 in boxes)
+
         best = {(node, start): 0.0 for node in sources}
         back = {}
-        heap = [(0.0, node, start) for node in sorted(sources)]
+        heap = [(guess(node), 0.0, node, start) for node in sorted(sources)]
         heapq.heapify(heap)
+        pops = 0
         while heap:
-            cost, node, arrived = heapq.heappop(heap)
+            _, cost, node, arrived = heapq.heappop(heap)
             if cost > best.get((node, arrived), math.inf):
                 continue
+            pops += 1
+            if notch and pops > SEARCH_LABELS:
+                break
             if node in targets:
                 path = []
                 state = (node, arrived)
@@ -685,12 +729,13 @@ class Router:
                 recent.append(state[1])
                 state = back[state]
             for index, other in graph.adjacent[node]:
-                if index == arrived or not graph.usable(index, net) or index in taboo or index in avoid:
+                if index == arrived or not allowed[index] or index in taboo or index in avoid:
                     continue
                 if hard and self.pressure[index]:
                     continue
                 edge = graph.edges[index]
-                if notch and (net in edge.near or self._notch(index, recent)):
+                if notch and (net in edge.near or not near_any[index].isdisjoint(recent)
+                              and self._notch(index, recent)):
                     continue
                 total = cost + self._cost(index, net)
                 if net in edge.near:
@@ -700,7 +745,7 @@ class Router:
                 if total < best.get((other, index), math.inf):
                     best[(other, index)] = total
                     back[(other, index)] = (node, arrived)
-                    heapq.heappush(heap, (total, other, index))
+                    heapq.heappush(heap, (total + guess(other), total, other, index))
         return None, math.inf
 
     def _notch(self, index, recent):
