@@ -377,6 +377,7 @@ class Graph:
         candidate, so the router chooses it."""
         r = self.rules
         via = self.cut["Via2"]
+        self.spine_net = {}
         for net, node in sorted(self.spine_nodes.items()):
             low = min(self.spines[net]) - via["size"] // 2 - via["end"]
             high = max(self.spines[net]) + via["size"] // 2 + via["end"]
@@ -386,6 +387,8 @@ class Graph:
                 for j, y in enumerate(self.ys):
                     if low + half <= y <= high - half:
                         add("Spine", node, self.node(2, i, j), [("Metal2", box)], SPINE_COST)
+                        if self.edges and self.edges[-1].a == node:
+                            self.spine_net[len(self.edges) - 1] = net
 
     def _pins(self):
         pins = {net: [[node]] for net, node in sorted(self.spine_nodes.items())}
@@ -579,6 +582,8 @@ class Graph:
     def usable(self, index, net):
         """Free of other nets' fixed wires, and leaving no poly notch against the net's own gates."""
         edge = self.edges[index]
+        if edge.kind == "Spine" and self.spine_net.get(index) != net:
+            return False
         return edge.blocked <= {net} and net not in edge.near_poly
 
     def shapes_of(self, net, edges):
@@ -602,10 +607,44 @@ def _region(boxes):
     return region.merged()
 
 
+def _open_pins(graph, net, edges):
+    """Pin groups of the net that its edges leave apart, counted beyond the first; spine edges of one column
+    are one wire."""
+    groups = graph.pins.get(net, [])
+    if len(groups) < 2:
+        return 0
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def join(a, b):
+        parent[find(a)] = find(b)
+
+    for group in groups:
+        for node in group[1:]:
+            join(group[0], node)
+    for index in edges:
+        edge = graph.edges[index]
+        join(edge.a, edge.b)
+        if edge.kind == "Spine":
+            for other_index, other in graph.adjacent[edge.a]:
+                if graph.edges[other_index].shapes == edge.shapes:
+                    join(edge.b, other)
+    return len({find(group[0]) for group in groups}) - 1
+
+
 def check_tree(graph, net, edges):
     """Problems of one net's tree with its fixed pads and lines: area, holes, width, same-net spacing and via
     enclosure. An empty list means the tree is accepted."""
     problems = []
+    opened = _open_pins(graph, net, edges)
+    if opened:
+        problems.append(("graph", "open", db.Box(), f"{net}: {opened} pin groups not joined by the tree"))
     by_layer = {}
     for layer, box in graph.shapes_of(net, edges):
         by_layer.setdefault(layer, []).append(box)
@@ -827,6 +866,8 @@ class Router:
                 if edge.kind == "Spine":
                     tree_nodes.update(other for other_index, other in graph.adjacent[edge.a]
                                       if graph.edges[other_index].shapes == edge.shapes)
+                    avoid = set(avoid) | {other_index for other_index, _ in graph.adjacent[edge.a]
+                                          if graph.edges[other_index].shapes != edge.shapes}
             reached = [k for k, nodes in left.items() if nodes & tree_nodes]
             for k in reached:
                 tree_nodes |= left.pop(k)

@@ -308,7 +308,7 @@ def test_build_fails_on_unsat_at_the_template_size(tmp_path):
     work = project_copy(tmp_path, 4.52)
     result = subprocess.run(GUSSET + ["build", "gus_bit1r1w"], cwd=work, capture_output=True, text=True)
     assert result.returncode == 1
-    assert "rows unsat at the template's size 4.520 by 5.040 um" in result.stderr
+    assert "rows with pin access unsat at the template's size 4.520 by 5.040 um" in result.stderr
     assert not (work / "build" / "gds" / "gus_bit1r1w.gds").exists()
 
 

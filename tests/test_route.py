@@ -160,3 +160,11 @@ def test_drawn_length_of_a_net_matches_its_tree(routed_inverter, kit, rules):
     net_metal = metal.interacting(landings)
     extra = (net_metal - landings).area() / (rules.m1_width * scale)
     assert abs(extra - length * scale) <= 2 * rules.m1_width * scale
+
+
+def test_tree_that_leaves_pins_apart_is_refused(inverter, routed_inverter):
+    _, _, graph = inverter
+    _, result, _ = routed_inverter
+    assert not any(kind == "open" for _, kind, _, _ in route.check_tree(graph, "Y", result.trees["Y"]))
+    kinds = {kind for _, kind, _, _ in route.check_tree(graph, "Y", result.trees["Y"][:1])}
+    assert "open" in kinds

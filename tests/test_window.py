@@ -45,7 +45,9 @@ class Lattice(Graph):
             self.adjacent[virtual] = []
             self.pins[net].append([virtual])
             box = (PITCH * column - half, -half, PITCH * column + half, PITCH * (rows - 1) + half)
+            self.spine_net = {}
             for j in range(rows):
+                self.spine_net[len(self.edges)] = net
                 self._add("Spine", virtual, self.node(1, column, j), box, 100 if j == 0 else 200)
         self._conflicts()
 
@@ -178,3 +180,12 @@ def test_cliques_cover_every_conflict():
         assert all(b in neighbours[a] for a in clique for b in clique if a != b)
     covered = {(a, b) for clique in cliques for a in clique for b in clique}
     assert all((a, b) in covered for a, others in neighbours.items() for b in others)
+
+
+def test_spine_is_open_to_its_own_net_only():
+    """Any other net could otherwise pass through the spine's node from one column to another."""
+    graph = Lattice(3, 4, {"S": [(2, 3)], "T": [(1, 0), (1, 3)]}, spine=("S", 0))
+    spines = [index for index, edge in enumerate(graph.edges) if edge.kind == "Spine"]
+    assert spines
+    assert all(graph.usable(index, "S") for index in spines)
+    assert not any(graph.usable(index, "T") for index in spines)
