@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found so far in the gusset design. The O, L and B rows come from the first design review, which looked at ordinary operation, at limits and mode changes, and at the CI budget. The R rows are six further cases from a second reading of the design, in which nothing was simulated. The G rows come from the review of the two-stage generator (a z3 placement stage and a CP-SAT routing stage), with G6 from a routing experiment after that review. Each row gives the case, its severity, the fix the design now carries (or the reason it has none) and the test or sign-off run that covers it. A row stays after its fix lands, so that the last column always names the check that would fail if the case came back. Where the covering part is not built yet, the cell says so and gives its key in ``signoff/pending``, which CI prints on every run.
+This table holds every failing case found so far in the gusset design. The O, L and B rows come from the first design review, which looked at ordinary operation, at limits and mode changes, and at the CI budget. The R rows are six further cases from a second reading of the design, in which nothing was simulated. The G rows come from the review of the two-stage generator (a z3 placement stage and a CP-SAT routing stage), with G6 from a routing experiment after that review and G7 from reading the routing stage's trees while looking for a floorplan that routes. Each row gives the case, its severity, the fix the design now carries (or the reason it has none) and the test or sign-off run that covers it. A row stays after its fix lands, so that the last column always names the check that would fail if the case came back. Where the covering part is not built yet, the cell says so and gives its key in ``signoff/pending``, which CI prints on every run.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,8 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - high
      - Pin access of the fixed nets is part of the placement: every bitline contact sits under its Metal2 track, every VSS contact in the row next to the VSS rail and every VDD contact in the row next to the VDD rail, with a clear strap to the rail, and two gates of one net in neighbouring rows may share one poly line. CP-SAT is to solve the router's conflicted windows exactly, and the size list runs to 7.20 by 6.30 um.
      - ``tests/test_place.py`` checks the bit cell's bitline contacts on the template's tracks and its supply contacts in the rail rows. The routing stage adds pin access rules to placements for routing (signal contacts and poly contacts a Metal2 pitch clear of the bitline tracks, poly contacts of the rail rows away from the rail) and solves windows with CP-SAT. The routed size search (``gusset place gus_bit1r1w --search``) labels every size, and none of the plan's list routes yet (README), so the bit cell's drc and lvs still wait (``brief:release1:gus_bit1r1w_layout``).
+   * - G7
+     - The WWL spine was modelled as one virtual node with an edge to every Metal2 node of every candidate column, and nothing kept other nets off those edges. Any net could enter the node at one column and leave at another, so a tree could be open while the router counted it as routed, and the clash counts understated the congestion. No check tested that a tree joins its pins.
+     - high
+     - Spine edges are usable by their own net only, a tree that takes one spine column avoids the others, and ``check_tree`` refuses a tree whose edges leave any two pin groups apart.
+     - ``tests/test_window.py`` (spine edges open to their own net only) and ``tests/test_route.py`` (a tree cut to one edge is refused as open, the routed tree is not).

@@ -132,4 +132,4 @@ The placements that ``gusset build`` and the search route carry two rules beyond
 Routing status
 ~~~~~~~~~~~~~~
 
-The inverter and the two-input NAND of ``tests/cases/place`` route in a few iterations, and the kit's KLayout DRC deck (``run_drc.py``, run outside CI) finds only the density rules on the routed inverter. The bit cell does not route yet. With the pin access rules its floorplan's rows no longer fit at 5.28 by 5.04 um, so ``gusset build gus_bit1r1w`` stops there. At 6.24 by 5.88 um and 7.20 by 6.30 um (runs outside CI, with the floorplan and with the rules alone, and with the middle rows held apart by bands), every pin can be reached and every net routes alone, but the nets together leave hundreds of clashing edge pairs after negotiation and the legalising passes stall on the long trees of the four DICE nodes, which each join three drains and three gates spread over every row. The README gives the size search. The next step is a floorplan that keeps each node's terminals close, so that fewer nets cross the bitline tracks on Metal3.
+The inverter and the two-input NAND of ``tests/cases/place`` route in a few iterations, and the kit's KLayout DRC deck (``run_drc.py``, run outside CI) finds only the density rules on the routed inverter. The bit cell does not route yet. With the pin access rules its floorplan's rows no longer fit at 5.28 by 5.04 um, so ``gusset build gus_bit1r1w`` stops there. At 6.24 by 5.88 um and 7.20 by 6.30 um (runs outside CI, with the floorplan and with the rules alone, and with the middle rows held apart by bands), every pin can be reached and every net routes alone (checked again after the spine fix of design review G7, at 6.24 by 5.88 um, where the trees of the four DICE nodes alone take 100 to 125 edges). Together the nets leave hundreds of clashing edge pairs after negotiation, and the legalising passes stall on those long trees, because each node joins three drains and three gates spread over every row. A second floorplan that orders the nodes X0, X3, X2, X1 across the cell, with a read stack at each end, also placed from 6.24 by 5.04 um up and did not route either. The README gives the size search. The next step is a floorplan that keeps each node's terminals close, so that fewer nets cross the bitline tracks on Metal3.

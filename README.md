@@ -65,12 +65,12 @@ CI must finish within 60 minutes on a machine with two cores. Simulation with th
 
 | step | budget on two cores | measured wall time | cores | run that measured it |
 |---|---|---|---|---|
-| installs | 2 min | 14 s and 19 s | 2 | two runs of `.ci/run` on clean clones beside a copy of shared/, with an empty HOME, held to two cores of the 8-core session machine with taskset |
-| unit tests and solver proofs | 3 min | 2 min 45 s and 3 min 37 s (271 tests, most of it the bit cell's two proof tests at 4.59 and 4.585 um); the second run is over this budget | 2 | the same two runs |
-| build and extract every slice and the array | 4 min | 5.8 s for `make slices` (taps under 1 s each, the bit cell placed in about 4 s and then stopped, because the routing stage is not built) and 4.6 s for `make place`; no extraction, because the bit cell has no layout | 2 | the first clone, afterwards |
+| installs | 2 min | 39 s (with OR-Tools and numpy); 14 s and 19 s before the routing stage | 2 | `.ci/run` on a clean clone of commit 5903d57 beside a copy of shared/, with an empty HOME, held to two cores of the 8-core session machine with taskset, while the size search ran on the other six; the earlier figures from two such runs of the placement stage |
+| unit tests and solver proofs | 3 min | 3 min 27 s (288 tests, most of it the bit cell's two proof tests at 4.59 and 4.585 um), over this budget; 2 min 45 s and 3 min 37 s before | 2 | the same runs |
+| build and extract every slice and the array | 4 min | 6.8 s for `make slices` on one core (taps under 1 s each, the bit cell stopped after 3.5 s, because its floorplan's rows are unsat at 5.28 by 5.04 um with the pin access rules for routing), and under 10 s for `make place`; no routing and no extraction of the bit cell, because it has no layout | 1 | `taskset -c 5 make slices` in the working copy at commit 5903d57 |
 | characterise four slices at three corners | 12 min | not run yet | | |
 | array timing model | 1 min | not run yet | | |
-| `signoff run signoff/slices.toml`, with faults | 12 min | about 2 min 43 s and 3 min 52 s inside the two runs (the rest of `make check`, 340 s and 462 s), of which 147 s and 208 s is the `pitch_too_small` fault (a rules-only placement at 5.28 um on the clean copy and the unsat proof at 4.585 um) | 2 | the same two runs |
+| `signoff run signoff/slices.toml`, with faults | 12 min | about 3 min 25 s inside the clean-clone run at 5903d57 (`make check` took 420 s, of which 207 s pytest), of which 174 s is the `pitch_too_small` fault; 2 min 43 s and 3 min 52 s in the two runs before | 2 | the same runs |
 | `signoff run signoff/rf16x8.toml`, with short-window benches | 12 min | not run yet | | |
 | OpenROAD flow of the block | 6 min | not run yet | | |
 | `signoff run signoff/regfile.toml` | 8 min | not run yet | | |
