@@ -88,7 +88,7 @@ The template's fixed wires are in the graph from the start: the rails on Metal1,
 
 Two edges clash when their shapes on one layer come closer than the kit's spacing, measured as a Euclidean distance between rectangles. Different nets may never hold clashing edges. An edge that clashes with a fixed wire is open to that wire's net only.
 
-A negotiated-congestion router (PathFinder) routes every net. Each iteration rips up and routes every net again, in a fixed order, as a Steiner tree grown by Dijkstra searches from the tree to the nearest unjoined pin. A search label is a node together with the edge it was reached by, so the two landing orientations of a cut are kept apart. The cost of an edge grows with the other nets that hold clashing edges (present cost, capped) and with how often it clashed before (history cost), and an edge that clashes with the first-hop edges of another net's pin pays extra, to keep pins reachable. The search skips an edge that comes near its own net's fixed shapes, its own tree, or an earlier edge of its own path without the edges between covering the gap, because each would leave a notch. Islands under the kit's least area are then lengthened with the cheapest wire beside them that adds no spacing problem. Each tree is checked alone with its fixed pads and lines (``check_tree``): least area, holes, width, same-net spacing, cut spacing and the end caps of every cut. A refused tree is built again around its offending edges a few times, and a tree still refused puts a cost on those edges for the next iteration.
+A negotiated-congestion router (PathFinder) routes every net. Each iteration rips up and routes every net again, in a fixed order, as a Steiner tree grown by Dijkstra searches from the tree to the nearest unjoined pin. A search label is a node together with the edge it was reached by, so the two landing orientations of a cut are kept apart. The cost of an edge grows with the other nets that hold clashing edges (present cost, capped) and with how often it clashed before (history cost), and an edge that clashes with the first-hop edges of another net's pin pays extra, to keep pins reachable. The search skips an edge that comes near its own net's fixed shapes, its own tree, or an earlier edge of its own path without the edges between covering the gap, because each would leave a notch. Islands under the kit's least area are then lengthened with the cheapest wire beside them that adds no spacing problem. Each tree is checked alone with its fixed pads and lines (``check_tree``): that it joins every pin group, least area, holes, width, same-net spacing, cut spacing and the end caps of every cut. A refused tree is built again around its offending edges a few times, and a tree still refused puts a cost on those edges for the next iteration.
 
 When the iterations end with clashes, legalising passes route the nets one at a time, each kept clear of the nets before it, with the history costs learnt so far. A net that finds no legal tree is routed once more with the others only costed, its blocked edges get history cost, it moves to the front of the order, and the pass starts again. A pass that places every net gives a legal routing by construction. The iterations, passes, rounds and every cost are fixed numbers in ``gusset/route.py``.
 

@@ -53,6 +53,31 @@ The placement stage gives these pitches for the bit cell's rows. "Rules only" dr
 
 The least pitch does not move with the height. We read this as the VSS row setting it: every VSS source must sit in the row next to the VSS rail, so the four nMOS drains of X0 to X3 share that row and keep the node spacing along it. Each pair of placements took 1 min 49 s to 2 min 33 s on one core. An earlier revision of the model, with the same constraints, bisected from 4.00 to 5.28 um at every height of the list and found 4.590 um each time. Every size of the plan's list (bit pitch 5.28 to 7.20 um by slice height 5.04 to 6.30 um) gives rows fit under the rules only (an earlier `gusset place gus_bit1r1w --search`, before it routed, 20 sizes in 5 min 57 s on one core). The bit cell's width, height and area from the sign-off report are not known yet, because it has no layout, and the 26.6 um2 estimate of the plan stands unmeasured.
 
+The routed size search (`gusset place gus_bit1r1w --search --jobs 6`, at commit 5903d57, on six cores of the session machine, 53 min 10 s in all) gives no size that routes. Each size is first placed under the rules alone, and every size fits there. It is then placed with the floorplan, free bitline tracks and the pin access rules for routing, and routed with the counts of `gusset/route.py` (12 negotiation iterations, 30 legalising passes, then one exact window of 60 units of deterministic time, and after an INFEASIBLE window 6 more iterations and 30 more passes). The counts: rows unsat (proved) 0, routed 0, router gave up (not proved) 12, floorplan rows unsat (not proved) 8. The template therefore keeps 5.28 by 5.04 um, and its bitline, wordline and well values stay as they were.
+
+| bit pitch | slice height | area | result | wall time | why the router stopped |
+|---|---|---|---|---|---|
+| 5.28 um | 5.04 um | 26.61 um2 | floorplan rows unsat (not proved) | 76 s |  |
+| 5.28 um | 5.46 um | 28.83 um2 | floorplan rows unsat (not proved) | 62 s |  |
+| 5.76 um | 5.04 um | 29.03 um2 | floorplan rows unsat (not proved) | 31 s |  |
+| 5.28 um | 5.88 um | 31.05 um2 | floorplan rows unsat (not proved) | 32 s |  |
+| 6.24 um | 5.04 um | 31.45 um2 | router gave up (not proved) | 49 s | net WWL has no path at all on the routing graph |
+| 5.76 um | 5.46 um | 31.45 um2 | floorplan rows unsat (not proved) | 27 s |  |
+| 5.28 um | 6.30 um | 33.26 um2 | floorplan rows unsat (not proved) | 57 s |  |
+| 6.72 um | 5.04 um | 33.87 um2 | router gave up (not proved) | 943 s | the exact window over the whole cell ended UNKNOWN at 60 units of deterministic time |
+| 5.76 um | 5.88 um | 33.87 um2 | floorplan rows unsat (not proved) | 35 s |  |
+| 6.24 um | 5.46 um | 34.07 um2 | router gave up (not proved) | 1570 s | the exact window over the whole cell ended UNKNOWN at 60 units of deterministic time |
+| 5.76 um | 6.30 um | 36.29 um2 | floorplan rows unsat (not proved) | 29 s |  |
+| 7.20 um | 5.04 um | 36.29 um2 | router gave up (not proved) | 1243 s | the exact window over the whole cell ended UNKNOWN at 60 units of deterministic time |
+| 6.72 um | 5.46 um | 36.69 um2 | router gave up (not proved) | 1475 s | the exact window over the whole cell ended UNKNOWN at 60 units of deterministic time |
+| 6.24 um | 5.88 um | 36.69 um2 | router gave up (not proved) | 1490 s | the exact window over the whole cell ended UNKNOWN at 60 units of deterministic time |
+| 7.20 um | 5.46 um | 39.31 um2 | router gave up (not proved) | 1847 s | the exact window over the whole cell ended UNKNOWN at 60 units of deterministic time |
+| 6.24 um | 6.30 um | 39.31 um2 | router gave up (not proved) | 1458 s | the exact window over the whole cell ended UNKNOWN at 60 units of deterministic time |
+| 6.72 um | 5.88 um | 39.51 um2 | router gave up (not proved) | 51 s | net RWL has no path at all on the routing graph |
+| 7.20 um | 5.88 um | 42.34 um2 | router gave up (not proved) | 1628 s | the exact window over the whole cell ended UNKNOWN at 60 units of deterministic time |
+| 6.72 um | 6.30 um | 42.34 um2 | router gave up (not proved) | 1638 s | the exact window over the whole cell ended UNKNOWN at 60 units of deterministic time |
+| 7.20 um | 6.30 um | 45.36 um2 | router gave up (not proved) | 1370 s | the exact window over the whole cell ended UNKNOWN at 60 units of deterministic time |
+
 Outside CI, the placement-only GDS of the bit cell at 5.28 by 5.04 um, both with its floorplan and under the rules only, went through the kit's KLayout DRC (`run_drc.py` of the kit). Each run showed only the density rules, which do not apply to a lone cell, and M1.d on the lone contact landings, which the routing stage is to grow into wires. That GDS is never signed off.
 
 ## Open items
@@ -75,7 +100,7 @@ CI must finish within 60 minutes on a machine with two cores. Simulation with th
 | OpenROAD flow of the block | 6 min | not run yet | | |
 | `signoff run signoff/regfile.toml` | 8 min | not run yet | | |
 
-These are wall times of single placements, each on one core of the 8-core session machine while other placements ran on other cores.
+These are wall times outside CI. The placements ran each on one core of the 8-core session machine while other placements ran on other cores, and the routed search ran six sizes at a time.
 
 | run | wall time |
 |---|---|
@@ -84,3 +109,7 @@ These are wall times of single placements, each on one core of the 8-core sessio
 | the unsat proof at 4.585 um under the rules only, at the four heights of the list | 62 to 91 s (91 s at 5.04 um) |
 | the search over the plan's 20 sizes (`--search`) | 5 min 57 s |
 | the least pitch with the floorplan (`--least 4.00 5.28`, ten placements) | 1 min 17 s |
+| the routed size search over the plan's 20 sizes (`--search --jobs 6`, six cores, at 5903d57) | 53 min 10 s, 50 s to 31 min for one size |
+| routing the bit cell, one size, to the router's give-up (from the search) | 49 s to 31 min; 15 to 31 min where the exact window ran |
+| `gusset build` of every slice (`make slices`, one core) | 6.8 s; the bit cell stops after its placement, so it is not routed |
+| `signoff extract` of the bit cell | not run, because the bit cell has no layout |
