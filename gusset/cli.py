@@ -2,16 +2,15 @@
 
 import argparse
 import json
+import multiprocessing
 import os
 import sys
 import tempfile
 import time
 from pathlib import Path
 
-import multiprocessing
-
 from . import draw, floorplan as floorplan_module, kit as kit_module, netlist, place, route, \
-    template as template_module
+    template as template_module, window
 from .rules import RuleError, Rules
 from .views import lef
 
@@ -112,8 +111,6 @@ def run_place(setup, pitch=None, height=None, rules_only=False, rlimit=place.RLI
 
 def run_route(setup, placement, quiet=False, trace=False):
     """Route a placed slice and write build/route/CELL.json with every tree."""
-    from . import window
-
     report = setup.root / "build" / "route" / f"{setup.cell_name}.json"
     if report.exists():
         report.unlink()
@@ -160,7 +157,6 @@ def search_size(job):
     placement["cell"] = cell_name
     try:
         graph = route.Graph(placement, setup.rules, setup.template, setup.cell.ports)
-        from . import window
         result = route.route(graph, solve_window=window.solve_window)
         row.update(result=SEARCH_LABELS[1], iterations=result.iterations, bitlines=placement["bitlines"],
                    nwell=placement["nwell"])

@@ -122,8 +122,8 @@ def poly_shapes(placement, rules):
     return shapes
 
 
-def draw_placement(placement, kit, rules, template, out_path):
-    """Devices, poly contacts and their least Metal1 as placed, for looking at; no wire is routed."""
+def _placed_devices(placement, kit, rules, template):
+    """A canvas with the frame, guard bars, wells, Activ and poly of a placement."""
     r = rules
     canvas = Canvas(kit, placement["cell"], r.grid)
     width, height = placement["width"], placement["height"]
@@ -140,10 +140,18 @@ def draw_placement(placement, kit, rules, template, out_path):
     for active in placement["actives"]:
         row = rows[active["row"]]
         canvas.box("Activ", active["x0"], row["y"], active["x1"], row["y"] + row["w"])
-
-    # gates, each with its poly contact, or one line for two gates
     for _, box in poly_shapes(placement, r):
         canvas.box("GatPoly", *box)
+    return canvas
+
+
+def draw_placement(placement, kit, rules, template, out_path):
+    """Devices, poly contacts and their least Metal1 as placed, for looking at; no wire is routed."""
+    r = rules
+    canvas = _placed_devices(placement, kit, r, template)
+    rows = {row["slot"]: row for row in placement["rows"]}
+
+    # poly contacts, one for two gates that share a line
     for name, device in placement["devices"].items():
         pad = device["pad"]
         if pad["line_to"] is None or pad["side"] == "above":
@@ -236,23 +244,9 @@ def draw_tap(kit, rules, template, name, out_path):
 def draw_routed(placement, graph, trees, kit, rules, template, out_path):
     """Placed devices and the chosen trees, drawn as solved; labels on the ports and storage nodes."""
     r = rules
-    canvas = Canvas(kit, placement["cell"], r.grid)
-    width, height = placement["width"], placement["height"]
-    canvas.box("prBoundary", 0, 0, width, height, "boundary")
-    guard_bars(canvas, r, template, width, height)
+    canvas = _placed_devices(placement, kit, r, template)
+    width = placement["width"]
     rows = {row["slot"]: row for row in placement["rows"]}
-
-    # wells and implants
-    if any(row["kind"] == "p" for row in rows.values()):
-        guard = placement["guard"]
-        canvas.box("NWell", -r.nw_tap, placement["nwell"], width + r.nw_tap, height + r.nw_tap)
-        canvas.box("pSD", -r.psd_pact, placement["psd"], width + r.psd_pact, height - guard - r.psd_ntap)
-
-    for active in placement["actives"]:
-        row = rows[active["row"]]
-        canvas.box("Activ", active["x0"], row["y"], active["x1"], row["y"] + row["w"])
-    for _, box in poly_shapes(placement, r):
-        canvas.box("GatPoly", *box)
 
     # fixed wires of the template and the diffusion contacts
     drawn = set()

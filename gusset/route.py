@@ -66,7 +66,7 @@ class RouteError(Exception):
 
 @dataclass
 class Edge:
-    kind: str            # "wire", "Cont", "Via1" or "Via2"
+    kind: str            # "wire", "Cont", "Via1", "Via2" or "Spine"
     a: int
     b: int
     shapes: list         # [(layer, (x0, y0, x1, y1))]
@@ -162,6 +162,7 @@ class Graph:
         self._edges()
         self._pins()
         self._conflicts()
+        self._halo()
 
     # fixed wires of the template and the placement's own Metal1
     def _lines(self, template):
@@ -261,16 +262,19 @@ class Graph:
             for j in range(self.ny):
                 for k in range(len(LAYERS)):
                     self.exists.add(self.node(k, i, j))
+        self._positions()
+        self.spine_nodes = {}
+        for number, net in enumerate(sorted(self.spines)):
+            self.spine_nodes[net] = len(LAYERS) * self.nx * self.ny + number
+            self.exists.add(self.spine_nodes[net])
+
+    def _positions(self):
         self.plain_nodes = len(LAYERS) * self.nx * self.ny
         self.node_x = [0] * self.plain_nodes
         self.node_y = [0] * self.plain_nodes
         for node in range(self.plain_nodes):
             _, i, j = self.where(node)
             self.node_x[node], self.node_y[node] = self.xs[i], self.ys[j]
-        self.spine_nodes = {}
-        for number, net in enumerate(sorted(self.spines)):
-            self.spine_nodes[net] = len(LAYERS) * self.nx * self.ny + number
-            self.exists.add(self.spine_nodes[net])
 
     def target_boxes(self, targets):
         """Bounding boxes of the target nodes by layer-free position, for the search's distance guess."""
@@ -425,26 +429,7 @@ class Graph:
             if all(self.where(node)[0] == 0 for group in groups for node in group):
                 groups.append(metal1)
         self.pins = {net: groups for net, groups in sorted(pins.items()) if len(groups) >= 2}
-
-        # first-hop edges of small pins, which other nets should leave free
-        self.halo = [set() for _ in self.edges]
-        for net, groups in self.pins.items():
-            for group in groups:
-                if len(group) > HALO_PIN:
-                    continue
-                for node in group:
-                    for index, _ in self.adjacent[node]:
-                        self.halo[index].add(net)
         self.nets = sorted(self.pins, key=lambda net: (-max(len(group) for group in self.pins[net]), net))
-
-    def spacing(self, layer, a, b):
-        if layer in self.metal:
-            rule = self.metal[layer]
-            wide = min(a[2] - a[0], a[3] - a[1]) > rule["wide"] or min(b[2] - b[0], b[3] - b[1]) > rule["wide"]
-            return rule["wide_space"] if wide else rule["space"]
-        if layer in self.cut:
-            return self.cut[layer]["space"]
-        return 0
 
     def _conflicts(self):
         """Edges whose shapes come closer than the kit's spacing, and fixed wires each edge runs into."""
@@ -526,16 +511,26 @@ class Graph:
         self.near = [sorted(found) for found in self.near]
         self.near_cut = [frozenset(found) for found in self.near_cut]
         self.near_set = [frozenset(found) for found in self.near]
-        spread = [set() for _ in self.edges]
-        for index, nets in enumerate(getattr(self, "halo", ())):
-            if nets:
-                for other in self.conflicts[index]:
-                    spread[other] |= nets
-        self.halo = [frozenset(nets) for nets in spread]
         for edge, nets, close, poly in zip(self.edges, blocked, near_fixed, near_poly):
             edge.blocked = frozenset(nets)
             edge.near = frozenset(close)
             edge.near_poly = frozenset(poly)
+
+    def _halo(self):
+        """Nets whose small pins an edge crowds: it clashes with an edge that leaves one of their pin nodes."""
+        first = [set() for _ in self.edges]
+        for net, groups in self.pins.items():
+            for group in groups:
+                if len(group) > HALO_PIN:
+                    continue
+                for node in group:
+                    for index, _ in self.adjacent[node]:
+                        first[index].add(net)
+        spread = [set() for _ in self.edges]
+        for index, nets in enumerate(first):
+            for other in self.conflicts[index] if nets else ():
+                spread[other] |= nets
+        self.halo = [frozenset(nets) for nets in spread]
 
     def _block_activ(self, owners, boxes, blocked):
         activ = numpy.array([box for _, layer, box in self.fixed if layer == "Activ"])
@@ -607,35 +602,44 @@ def _region(boxes):
     return region.merged()
 
 
-def _open_pins(graph, net, edges):
-    """Pin groups of the net that its edges leave apart, counted beyond the first; spine edges of one column
-    are one wire."""
-    groups = graph.pins.get(net, [])
-    if len(groups) < 2:
-        return 0
-    parent = {}
+class Joins:
+    """Union-find over node ids; the least id of a part is its root, so the roots do not depend on order."""
 
-    def find(node):
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        parent = self.parent
         parent.setdefault(node, node)
         while parent[node] != node:
             parent[node] = parent[parent[node]]
             node = parent[node]
         return node
 
-    def join(a, b):
-        parent[find(a)] = find(b)
+    def join(self, a, b):
+        a, b = self.find(a), self.find(b)
+        if a != b:
+            self.parent[max(a, b)] = min(a, b)
 
+
+def _open_pins(graph, net, edges):
+    """Pin groups of the net that its edges leave apart, counted beyond the first; spine edges of one column
+    are one wire."""
+    groups = graph.pins.get(net, [])
+    if len(groups) < 2:
+        return 0
+    joins = Joins()
     for group in groups:
         for node in group[1:]:
-            join(group[0], node)
+            joins.join(group[0], node)
     for index in edges:
         edge = graph.edges[index]
-        join(edge.a, edge.b)
+        joins.join(edge.a, edge.b)
         if edge.kind == "Spine":
             for other_index, other in graph.adjacent[edge.a]:
                 if graph.edges[other_index].shapes == edge.shapes:
-                    join(edge.b, other)
-    return len({find(group[0]) for group in groups}) - 1
+                    joins.join(edge.b, other)
+    return len({joins.find(group[0]) for group in groups}) - 1
 
 
 def check_tree(graph, net, edges):
@@ -732,13 +736,12 @@ class Router:
         graph = self.graph
         hard = self.hard
         start = -1
-        positioned = hasattr(graph, "node_x")
-        boxes = graph.target_boxes(targets) if positioned else []
+        boxes = graph.target_boxes(targets)
         allowed = graph.allowed(net)
         near_any = graph.near_set
 
         def guess(node):
-            if not positioned or node >= graph.plain_nodes:
+            if node >= graph.plain_nodes:
                 return 0.0
             x, y = graph.node_x[node], graph.node_y[node]
             return GUESS_WEIGHT * min(max(0, x0 - x, x - x1) + max(0, y0 - y, y - y1) for x0, y0, x1, y1 in boxes)

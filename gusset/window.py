@@ -2,7 +2,7 @@
 
 from ortools.sat.python import cp_model
 
-from .route import LAYERS, check_tree
+from .route import LAYERS, Joins, check_tree
 
 WINDOW_MARGIN_STEPS = 120    # 0.6 um around the clashing edges
 CUT_ROUNDS = 20              # solves after the first when check_tree refuses a solution
@@ -174,19 +174,8 @@ def _spine_groups(graph):
 def _connect(model, graph, net, fixed, choose, spines):
     """Join every part of a net with a single-commodity flow from one root part. A part is a pin group or a
     piece of the net's fixed tree; every node of a chosen edge takes a unit too, so no chosen edge floats."""
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    def join(a, b):
-        a, b = find(a), find(b)
-        if a != b:
-            parent[max(a, b)] = min(a, b)
+    joins = Joins()
+    find, join, parent = joins.find, joins.join, joins.parent
 
     # parts outside the window's choice
     for group in graph.pins[net]:

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from gusset import cli, floorplan, kit as kit_module, netlist, place, template as template_module
-from gusset.rules import RuleError, Rules
+from gusset import cli, floorplan, netlist, place, template as template_module
+from gusset.rules import RuleError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "place"
@@ -27,29 +27,6 @@ PAIR_LEAST_PITCH = 0.105 + 0.34 + 2.0 + 0.34 + 0.105
 
 # the bit cell at 5.04 um under the rules alone, from gusset place --rules-only --least
 BIT_LEAST_PITCH = 4.59
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kit_module.Kit()
-
-
-@pytest.fixture(scope="module")
-def rules(kit):
-    return Rules.from_kit(kit)
-
-
-@pytest.fixture(scope="module")
-def template():
-    """The project's template with NWell and pSD edges for the test cells too."""
-    loaded = template_module.load(ROOT / "templates" / "sg13g2.toml")
-    entries = dict(loaded._entries)
-    for key in template_module.EDGE_KEYS:
-        edges = dict(entries[key].value)
-        for name in ("inv", "pair", "stack", "odd_width", "narrow"):
-            edges[name] = edges["gus_bit1r1w"]
-        entries[key] = dataclasses.replace(entries[key], value=edges)
-    return template_module.Template(loaded.path, entries)
 
 
 def with_spacing(template, spacing):

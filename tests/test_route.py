@@ -1,37 +1,12 @@
-import dataclasses
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from gusset import draw, kit as kit_module, netlist, place, route, template as template_module
-from gusset.rules import Rules
+from gusset import draw, netlist, place, route
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "place"
-SMALL = ("inv", "nand2")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kit_module.Kit()
-
-
-@pytest.fixture(scope="module")
-def rules(kit):
-    return Rules.from_kit(kit)
-
-
-@pytest.fixture(scope="module")
-def template():
-    loaded = template_module.load(ROOT / "templates" / "sg13g2.toml")
-    entries = dict(loaded._entries)
-    for key in template_module.EDGE_KEYS:
-        edges = dict(entries[key].value)
-        for name in SMALL:
-            edges[name] = edges["gus_bit1r1w"]
-        entries[key] = dataclasses.replace(entries[key], value=edges)
-    return template_module.Template(loaded.path, entries)
 
 
 def placed(name, template, rules, pitch):

@@ -49,7 +49,9 @@ class Lattice(Graph):
             for j in range(rows):
                 self.spine_net[len(self.edges)] = net
                 self._add("Spine", virtual, self.node(1, column, j), box, 100 if j == 0 else 200)
+        self._positions()
         self._conflicts()
+        self._halo()
 
     def _add(self, kind, a, b, box, cost):
         self.adjacent[a].append((len(self.edges), b))
@@ -97,6 +99,25 @@ def detour(area=0.0):
     return Lattice(5, 3, {"A": [(0, 1), (4, 1)], "B": [(1, 0), (3, 0)]}, holes={(2, 0)}, area=area)
 
 
+def along(graph, points):
+    """Edge ids of a path through grid points (column, row) on Metal1."""
+    edges = []
+    for (i, j), (k, l) in zip(points, points[1:]):
+        a, b = graph.node(1, i, j), graph.node(1, k, l)
+        edges += [index for index, other in graph.adjacent[a] if other == b]
+    return sorted(edges)
+
+
+def clashing_detour(graph):
+    """The detour's nets both on row 1, as a router that minds no other net would leave them."""
+    router = Router(graph)
+    router.trees["A"] = along(graph, [(0, 1), (1, 1), (2, 1), (3, 1), (4, 1)])
+    router.trees["B"] = along(graph, [(1, 0), (1, 1), (2, 1), (3, 1), (3, 0)])
+    router.rebuild()
+    assert router.clashes()
+    return router
+
+
 def test_cross_is_infeasible():
     graph = cross()
     outcome = solve_window(graph, first_pass(graph), LIMIT)
@@ -118,7 +139,7 @@ def test_cross_fails_the_route():
 
 def test_detour_is_solved():
     graph = detour()
-    router = first_pass(graph)
+    router = clashing_detour(graph)
     outcome = solve_window(graph, router, LIMIT)
     assert outcome["status"] == "OPTIMAL"
     router.trees.update(outcome["trees"])
@@ -131,7 +152,7 @@ def test_detour_is_solved():
 
 def test_tiny_limit_is_not_a_result():
     graph = detour()
-    outcome = solve_window(graph, first_pass(graph), 1e-9)
+    outcome = solve_window(graph, clashing_detour(graph), 1e-9)
     assert outcome["status"] not in ("OPTIMAL", "FEASIBLE", "INFEASIBLE")
     with pytest.raises(RouteError, match="ended UNKNOWN"):
         route(wide_cross(), iterations=1, rounds=1, window_limit=1e-9, solve_window=solve_window)
@@ -140,7 +161,7 @@ def test_tiny_limit_is_not_a_result():
 # 0.025 um2 of Metal1 is 1000 steps2; B's shortest tree has 900, so it needs a stub at one end
 def test_refused_tree_is_cut():
     graph = detour(area=0.025)
-    outcome = solve_window(graph, first_pass(graph), LIMIT)
+    outcome = solve_window(graph, clashing_detour(graph), LIMIT)
     assert outcome["status"] == "OPTIMAL"
     assert outcome["cuts"] >= 1
     assert len(outcome["trees"]["B"]) == 5
@@ -152,7 +173,7 @@ def test_refused_tree_is_cut():
 def test_cuts_run_out(monkeypatch):
     monkeypatch.setattr(window, "CUT_ROUNDS", 0)
     graph = detour(area=0.025)
-    outcome = solve_window(graph, first_pass(graph), LIMIT)
+    outcome = solve_window(graph, clashing_detour(graph), LIMIT)
     assert outcome["status"] == "INFEASIBLE"
     assert "trees" not in outcome
     assert outcome["refused"].keys() == {"B"}
