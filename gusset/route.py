@@ -152,6 +152,7 @@ class Graph:
         self.fixed = []          # (net, layer, box)
         self.pins = {}           # net -> [sorted node ids of one pin]
         self.labels = {}         # net -> (layer, box) where the port label goes
+        self.metal1_needed = {}  # port net with poly pins alone -> the Metal1 nodes, any one of which it must reach
         self.nets_of_cell = sorted({n for d in placement["devices"].values() for n in (d["gate"], d["left"],
                                                                                          d["right"])}
                                    | {region["net"] for region in placement["regions"]})
@@ -420,15 +421,17 @@ class Graph:
                      if box[0] <= x <= box[2] and box[1] <= y <= box[3] and self.node(k, i, j) in self.exists]
             if nodes:
                 pins.setdefault(net, []).append(sorted(nodes))
-        # a port with poly alone must reach Metal1 somewhere, to carry its label
-        metal1 = sorted(node for node in self.exists if node < 2 * self.nx * self.ny and node >= self.nx * self.ny)
+        # A port with poly alone must reach Metal1 somewhere, to carry its label. Any one Metal1 node will do,
+        # so the nodes are a target of their own and never a pin group, which would join the gates through it.
+        metal1 = frozenset(node for node in self.exists if self.nx * self.ny <= node < 2 * self.nx * self.ny)
         for net in self.ports:
             groups = pins.get(net, [])
             if net in self.labels or not groups:
                 continue
             if all(self.where(node)[0] == 0 for group in groups for node in group):
-                groups.append(metal1)
-        self.pins = {net: groups for net, groups in sorted(pins.items()) if len(groups) >= 2}
+                self.metal1_needed[net] = metal1
+        self.pins = {net: groups for net, groups in sorted(pins.items())
+                     if len(groups) >= 2 or groups and net in self.metal1_needed}
         self.nets = sorted(self.pins, key=lambda net: (-max(len(group) for group in self.pins[net]), net))
 
     def _conflicts(self):
@@ -626,8 +629,13 @@ def _open_pins(graph, net, edges):
     """Pin groups of the net that its edges leave apart, counted beyond the first; spine edges of one column
     are one wire."""
     groups = graph.pins.get(net, [])
+    needed = graph.metal1_needed.get(net)
+    missing = 0
+    if needed is not None and not any(graph.edges[index].a in needed or graph.edges[index].b in needed
+                                      for index in edges):
+        missing = 1
     if len(groups) < 2:
-        return 0
+        return missing
     joins = Joins()
     for group in groups:
         for node in group[1:]:
@@ -639,7 +647,7 @@ def _open_pins(graph, net, edges):
             for other_index, other in graph.adjacent[edge.a]:
                 if graph.edges[other_index].shapes == edge.shapes:
                     joins.join(edge.b, other)
-    return len({joins.find(group[0]) for group in groups}) - 1
+    return len({joins.find(group[0]) for group in groups}) - 1 + missing
 
 
 def check_tree(graph, net, edges):
@@ -840,12 +848,15 @@ class Router:
 
     def _tree(self, net, avoid):
         graph = self.graph
-        groups = graph.pins[net]
+        groups = list(graph.pins[net])
         order = sorted(range(len(groups)), key=lambda k: (-len(groups[k]), k))
         tree_nodes = set(groups[order[0]])
         edges = []
         left = {k: set(groups[k]) for k in order[1:]}
-        while left:
+        needed = graph.metal1_needed.get(net)
+        while left or needed is not None and not needed & tree_nodes:
+            if not left:
+                left = {len(groups): set(needed)}
             targets = {}
             for k, nodes in left.items():
                 for node in nodes:

@@ -239,3 +239,10 @@ def _connect(model, graph, net, fixed, choose, spines):
         if vertex != root:
             demand = 1 if vertex in in_part else used.get(vertex, 0)
             model.add(sum(inflow[vertex]) - sum(outflow[vertex]) == demand)
+
+    # a port with poly pins alone reaches Metal1 with some edge, fixed or chosen
+    needed = graph.metal1_needed.get(net)
+    if needed is not None and not any(graph.edges[index].a in needed or graph.edges[index].b in needed
+                                      for index in fixed):
+        model.add_bool_or([choose[index, net] for index in edges
+                           if graph.edges[index].a in needed or graph.edges[index].b in needed])

@@ -143,3 +143,35 @@ def test_tree_that_leaves_pins_apart_is_refused(inverter, routed_inverter):
     assert not any(kind == "open" for _, kind, _, _ in route.check_tree(graph, "Y", result.trees["Y"]))
     kinds = {kind for _, kind, _, _ in route.check_tree(graph, "Y", result.trees["Y"][:1])}
     assert "open" in kinds
+
+
+def test_gates_of_a_poly_port_are_joined_not_each_taken_to_metal1(routed_nand):
+    """B has two gates on separate poly and no template line. A Metal1 stub on each gate reaches Metal1 but
+    leaves the gates apart, which the kit's LVS found in a NAND drawn before this check existed."""
+    graph, result, _ = routed_nand
+    assert "B" in graph.metal1_needed
+    assert len(graph.pins["B"]) == 2
+    assert route.check_tree(graph, "B", result.trees["B"]) == []
+
+    stubs = []
+    for group in graph.pins["B"]:
+        stubs += [index for node in group for index, _ in graph.adjacent[node]
+                  if graph.edges[index].kind == "Cont" and graph.usable(index, "B")][:1]
+    assert len(stubs) == 2
+    kinds = {kind for _, kind, _, _ in route.check_tree(graph, "B", stubs)}
+    assert "open" in kinds
+
+
+def test_poly_port_that_never_reaches_metal1_is_refused(inverter, routed_inverter):
+    """The inverter's input is one poly line. Poly wire beside it joins no new pin but reaches no Metal1 for the
+    label either, so the tree is open, while the routed tree is whole."""
+    _, _, graph = inverter
+    _, result, _ = routed_inverter
+    assert graph.pins["A"] and "A" in graph.metal1_needed
+    assert route._open_pins(graph, "A", result.trees["A"]) == 0
+    poly = sorted({index for group in graph.pins["A"] for node in group for index, _ in graph.adjacent[node]
+                   if graph.edges[index].kind == "wire" and graph.edges[index].shapes[0][0] == "GatPoly"
+                   and graph.usable(index, "A")})
+    assert poly
+    assert route._open_pins(graph, "A", poly) == 1
+    assert any(kind == "open" for _, kind, _, _ in route.check_tree(graph, "A", poly))

@@ -26,6 +26,7 @@ class Lattice(Graph):
         half = WIDTH // 2
         self.nets = list(pins)
         self.pins = {net: [[self.node(1, i, j)] for i, j in points] for net, points in pins.items()}
+        self.metal1_needed = {}
         self.fixed = [(net, "Metal1", (PITCH * i - half, PITCH * j - half, PITCH * i + half, PITCH * j + half))
                       for net, points in pins.items() for i, j in points]
 
