@@ -132,4 +132,31 @@ The placements that ``gusset build`` and the search route carry two rules beyond
 Routing status
 ~~~~~~~~~~~~~~
 
-The inverter and the two-input NAND of ``tests/cases/place`` route in a few iterations, and the kit's KLayout DRC deck (``run_drc.py``, run outside CI) finds only the density rules on the routed inverter. The bit cell does not route yet. With the pin access rules its floorplan's rows no longer fit at 5.28 by 5.04 um, so ``gusset build gus_bit1r1w`` stops there. At 6.24 by 5.88 um and 7.20 by 6.30 um (runs outside CI, with the floorplan and with the rules alone, and with the middle rows held apart by bands), every pin can be reached and every net routes alone (checked again after the spine fix of design review G7, at 6.24 by 5.88 um, where the trees of the four DICE nodes alone take 100 to 125 edges). Together the nets leave hundreds of clashing edge pairs after negotiation, and the legalising passes stall on those long trees, because each node joins three drains and three gates spread over every row. A second floorplan that orders the nodes X0, X3, X2, X1 across the cell, with a read stack at each end, also placed from 6.24 by 5.04 um up and did not route either. The README gives the size search. The next step is a floorplan that keeps each node's terminals close, so that fewer nets cross the bitline tracks on Metal3.
+The inverter and the two-input NAND of ``tests/cases/place`` route in a few iterations. On both, drawn by the code of the commit that brought this paragraph, the kit's KLayout DRC deck (``run_drc.py``) finds only the density rules, and the kit's LVS deck (``run_lvs.py``) matches the drawing against the cell's schematic. These runs were made outside CI, on one core each. The first LVS run of the NAND failed: its input B, whose pins are two gates on separate poly, had been taken as routed when each gate reached Metal1 on its own, because the Metal1 nodes that a poly-only port must reach for its label were a pin group of their own. They are now a target that the tree reaches after joining its pins, ``check_tree`` counts a tree without them as open, and the exact window requires one chosen edge on them. Two tests in ``tests/test_route.py`` hold this.
+
+The bit cell does not route yet. With the pin access rules its floorplan's rows no longer fit at 5.28 by 5.04 um, so ``gusset build gus_bit1r1w`` stops there. At the sizes that place, every pin can be reached and every net routes alone, but together the nets leave hundreds of clashing edge pairs after negotiation, the legalising passes stall, and the exact window over the whole cell ends UNKNOWN. The README gives the size search.
+
+A second round of runs tried to make the bit cell routable. The runs used scratch copies of the placement and routing code outside the repository, and none of their changes is committed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - change tried
+     - result
+   * - A floorplan built from the sensitive pairs: X0 and X1 on the left and X2 and X3 on the right, the read stacks between them in the row next to VSS, MA0 with MA2 and MA1 with MA3 in two middle rows sharing a long bitline diffusion, and the pMOS row ordered MP0 MP1 MP2 MP3
+     - Places from 6.72 by 5.04 um with the pin access rules (unsat at 5.76 and 6.24 um, placed at 5.76 um without them).
+   * - A bound on the summed half-perimeter of the nets that are neither supplies nor bitlines, tightened in 5% steps in z3
+     - Shortened the placements from 58 to 67 um at the first solution to 33 to 38 um within 200 to 600 s of tightening.
+   * - Every two pins of different signal nets a Metal2 pitch apart in x or 0.50 um apart in y, so that each can rise on its own Via1
+     - Still places from 6.72 by 5.04 um.
+   * - Negotiation with lower history and present costs, and with clashes counted once per net
+     - 250 to 1,500 clashing edge pairs after 20 to 81 iterations, with no downward trend.
+   * - A layer policy: Metal1 and poly only within 0.6 um of the net's own pins, Metal2 vertical and Metal3 horizontal
+     - One storage node alone routes as a clean Metal2 trunk with Metal3 crossings, but the nodes still box in each other's pins.
+   * - Rip-up and reroute under hard blocking, and reserved Via1 escapes at every pin
+     - Four to eight nets were still queued when the runs were stopped after 120 to 310 rips, and the reservations cut off pins of the first net routed.
+   * - The exact window over the whole cell with the layer policy
+     - INFEASIBLE for the four storage nodes alone at 6.72 by 5.04 um (54 units of deterministic time), and for all nets at 6.72 by 5.04, 6.72 by 5.46 and 7.20 by 5.46 um (63, 21 and 120 units). Windows with a wider policy (1.0 and 1.6 um) at 6.72 by 5.46 um, with the policy at 7.20 by 6.30 um, and over the storage nodes with the write wordline tracks left out had not ended after 52 to 68 minutes each, with eight runs sharing the machine, and were stopped.
+
+Every one of these was run on placements of one floorplan, so none is a verdict on the sizes. The runs show that a generic grid router, even with its exact window, does not find the bit cell's wiring, and that with the layer policy the four storage nodes cannot share the cell's free tracks at 6.72 um. The reserved write wordline tracks take four of the twelve Metal3 tracks of a 5.04 um cell, and the bitlines four of its Metal2 tracks. The bit cell therefore waits for a decision on the plan, for example wiring its storage nodes from a hand-made route plan that the graph and ``check_tree`` check, or fewer reserved tracks over the cell.

@@ -40,7 +40,7 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 
 ## Status
 
-The three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated and pass drc, lvs, pex and lef in `signoff run signoff/slices.toml`. The bit cell's circuit is sized and its parked-bitline bench passes on the schematic. The placement stage places its rows at 5.28 by 5.04 um with its floorplan file and the template's bitline tracks. The routing stage is built and routes small cells (an inverter and a two-input NAND in the tests), but it has not routed the bit cell at any size tried, so the bit cell has no layout and its sign-off rows stand in `signoff/pending`. `gusset build gus_bit1r1w` places with the pin access rules that routing needs, finds the floorplan's rows unsat at 5.28 by 5.04 um with them, and fails there. The `pitch_too_small` fault of the sign-off run refutes the rows one 5 nm step under their least pitch under the rules alone.
+The three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated and pass drc, lvs, pex and lef in `signoff run signoff/slices.toml`. The bit cell's circuit is sized and its parked-bitline bench passes on the schematic. The placement stage places its rows at 5.28 by 5.04 um with its floorplan file and the template's bitline tracks. The routing stage is built and routes small cells (an inverter and a two-input NAND in the tests, and both match the kit's LVS deck in runs outside CI), but it has not routed the bit cell at any size tried. A second round of placement and router changes, run outside the repository and described under Routing status in `doc/generator.rst`, routed it at no size either. So the bit cell has no layout, and its sign-off rows stand in `signoff/pending`. `gusset build gus_bit1r1w` places with the pin access rules that routing needs, finds the floorplan's rows unsat at 5.28 by 5.04 um with them, and fails there. The `pitch_too_small` fault of the sign-off run refutes the rows one 5 nm step under their least pitch under the rules alone.
 
 The placement stage gives these pitches for the bit cell's rows. "Rules only" drops the floorplan file and frees the bitline tracks. Each figure comes from `gusset place gus_bit1r1w` with the options shown, run outside CI on one core of an 8-core machine that was running five other placements.
 
