@@ -848,7 +848,7 @@ class Router:
 
     def _tree(self, net, avoid):
         graph = self.graph
-        groups = list(graph.pins[net])
+        groups = graph.pins[net]
         order = sorted(range(len(groups)), key=lambda k: (-len(groups[k]), k))
         tree_nodes = set(groups[order[0]])
         edges = []
