@@ -625,15 +625,17 @@ class Joins:
             self.parent[max(a, b)] = min(a, b)
 
 
+def touches_metal1_needed(graph, net, edges):
+    """The edges that reach the Metal1 a poly-only port needs for its label; empty for other nets."""
+    needed = graph.metal1_needed.get(net, ())
+    return [index for index in edges if graph.edges[index].a in needed or graph.edges[index].b in needed]
+
+
 def _open_pins(graph, net, edges):
     """Pin groups of the net that its edges leave apart, counted beyond the first; spine edges of one column
     are one wire."""
     groups = graph.pins.get(net, [])
-    needed = graph.metal1_needed.get(net)
-    missing = 0
-    if needed is not None and not any(graph.edges[index].a in needed or graph.edges[index].b in needed
-                                      for index in edges):
-        missing = 1
+    missing = int(net in graph.metal1_needed and not touches_metal1_needed(graph, net, edges))
     if len(groups) < 2:
         return missing
     joins = Joins()

@@ -2,7 +2,7 @@
 
 from ortools.sat.python import cp_model
 
-from .route import LAYERS, Joins, check_tree
+from .route import LAYERS, Joins, check_tree, touches_metal1_needed
 
 WINDOW_MARGIN_STEPS = 120    # 0.6 um around the clashing edges
 CUT_ROUNDS = 20              # solves after the first when check_tree refuses a solution
@@ -241,8 +241,5 @@ def _connect(model, graph, net, fixed, choose, spines):
             model.add(sum(inflow[vertex]) - sum(outflow[vertex]) == demand)
 
     # a port with poly pins alone reaches Metal1 with some edge, fixed or chosen
-    needed = graph.metal1_needed.get(net)
-    if needed is not None and not any(graph.edges[index].a in needed or graph.edges[index].b in needed
-                                      for index in fixed):
-        model.add_bool_or([choose[index, net] for index in edges
-                           if graph.edges[index].a in needed or graph.edges[index].b in needed])
+    if net in graph.metal1_needed and not touches_metal1_needed(graph, net, fixed):
+        model.add_bool_or([choose[index, net] for index in touches_metal1_needed(graph, net, edges)])
