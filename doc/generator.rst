@@ -159,4 +159,4 @@ A second round of runs tried to make the bit cell routable. The runs used scratc
    * - The exact window over the whole cell with the layer policy
      - INFEASIBLE for the four storage nodes alone at 6.72 by 5.04 um (54 units of deterministic time), and for all nets at 6.72 by 5.04, 6.72 by 5.46 and 7.20 by 5.46 um (63, 21 and 120 units). Windows with a wider policy (1.0 and 1.6 um) at 6.72 by 5.46 um, with the policy at 7.20 by 6.30 um, and over the storage nodes with the write wordline tracks left out had not ended after 52 to 68 minutes each, with eight runs sharing the machine, and were stopped.
 
-Every one of these was run on placements of one floorplan, so none is a verdict on the sizes. The runs show that a generic grid router, even with its exact window, does not find the bit cell's wiring, and that with the layer policy the four storage nodes cannot share the cell's free tracks at 6.72 um. The reserved write wordline tracks take four of the twelve Metal3 tracks of a 5.04 um cell, and the bitlines four of its Metal2 tracks. The bit cell therefore waits for a decision on the plan, for example wiring its storage nodes from a hand-made route plan that the graph and ``check_tree`` check, or fewer reserved tracks over the cell.
+Each change was run on a few placements only (of the new floorplan, of an earlier variant of it, or with no floorplan), so none is a verdict on the sizes. The runs show that a generic grid router, even with its exact window, does not find the bit cell's wiring, and that with the layer policy the four storage nodes cannot share the free tracks of the placement tried at 6.72 by 5.04 um. The reserved write wordline tracks take four of the twelve Metal3 tracks of a 5.04 um cell, and the bitlines four of its Metal2 tracks. The bit cell therefore waits for a decision on the plan, for example wiring its storage nodes from a hand-made route plan that the graph and ``check_tree`` check, or fewer reserved tracks over the cell.
