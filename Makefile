@@ -3,36 +3,50 @@ PYTHON ?= .venv/bin/python
 GUSSET ?= .venv/bin/gusset
 TEMPLATE ?= templates/sg13g2.toml
 SLICES := gus_tap_row gus_tap_column gus_tap_corner gus_bit1r1w
+VENV := .venv/.installed
+PIP := .venv/bin/pip --quiet --disable-pip-version-check
 
 .PHONY: all slices place views check test signoff pending clean
 
 all: slices
 
-# a slice without a layout is reported by the sign-off run against its pending rows
-slices:
-	@for cell in $(SLICES); do \
-	  $(GUSSET) build $$cell --template $(TEMPLATE) || echo "$$cell: not built"; \
-	done
+# virtual environment
+$(VENV): requirements.txt pyproject.toml
+	python3 -m venv .venv
+	$(PIP) install -r requirements.txt
+	$(PIP) install --no-deps -e .
+	touch $@
 
-# the bit cell's rows at the template's size, with its floorplan; unsat or unknown fails
-place:
+# Every slice is tried before the target fails, so one broken slice does not hide the state of the others.
+slices: $(VENV)
+	@failed=""; \
+	for cell in $(SLICES); do \
+	  $(GUSSET) build $$cell --template $(TEMPLATE) || failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "slices not built:$$failed"; exit 1; fi
+
+# the bit cell's placement and channels at the template's size, without drawing the views; unsat or unknown fails
+place: $(VENV)
 	$(GUSSET) place gus_bit1r1w --template $(TEMPLATE)
 
 # committed copies of the built LEF views
 views: slices
 	@for lef in build/lef/*.lef; do cp $$lef lef/; done
 
-test:
+test: $(VENV)
 	$(PYTHON) -m pytest -q -rP tests
 
-signoff: slices
+# The sign-off takes the slices as built, and reports a slice without a layout against its pending rows.
+signoff: $(VENV)
 	signoff run signoff/slices.toml
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: pending test place signoff
+# The sign-off reads the GDS that slices writes, so the steps of check never run in parallel.
+.NOTPARALLEL: check
+check: pending test slices signoff
 
 clean:
 	rm -rf build

@@ -9,17 +9,18 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import draw, floorplan as floorplan_module, kit as kit_module, netlist, place, route, \
-    template as template_module, window
+from . import channel, draw, floorplan as floorplan_module, kit as kit_module, netlist, place, \
+    template as template_module
 from .rules import RuleError, Rules
 from .views import lef
 
 # the plan's size list: bit pitch 5.28 to 7.20 um by slice height 5.04 to 6.30 um
 SEARCH_PITCHES = (5.28, 5.76, 6.24, 6.72, 7.20)
 SEARCH_HEIGHTS = (5.04, 5.46, 5.88, 6.30)
+SEARCH_LABELS = ("rows unsat (proved)", "floorplan unsat (proved)", "routed")
 
 ERRORS = (place.PlaceError, draw.DrawError, netlist.NetlistError, template_module.TemplateError,
-          kit_module.KitError, floorplan_module.FloorplanError, RuleError, route.RouteError)
+          kit_module.KitError, floorplan_module.FloorplanError, RuleError)
 
 
 class BuildError(Exception):
@@ -40,24 +41,26 @@ class Setup:
         self.floorplan_path = floorplan_module.path_for(self.root, cell_name)
 
     def floorplan(self):
-        if not self.floorplan_path.exists():
-            return None
         return floorplan_module.load(self.floorplan_path, self.cell)
 
-    def template_tracks(self):
-        tracks = self.template.tracks("bitlines")
-        nets = {net for device in self.cell.devices for net in (device.drain, device.source)}
-        return {net: x for net, x in tracks.items() if net in nets}
+    def template_size(self):
+        return self.template.um("bit_pitch"), self.template.um("slice_height")
 
-    def model(self, pitch=None, height=None, rules_only=False, rlimit=place.RLIMIT, free_tracks=False,
-              access=False):
-        """A rules-only model has no floorplan, free bitline tracks and no pin access rules, so its unsat is the
-        rules' own. Placements for routing add the pin access rules."""
-        return place.PlacementModel(
-            self.cell, self.template, rules=self.rules, pitch=pitch, height=height,
-            floorplan=None if rules_only else self.floorplan(),
-            tracks=None if rules_only or free_tracks else self.template_tracks(), rlimit=rlimit,
-            access=access and not rules_only).build()
+    def fixed_lines(self, pitch, height):
+        """The template's bitline and wordline tracks, which hold only at the template's own size."""
+        if (pitch, height) != (None, None) and (pitch, height) != self.template_size():
+            return None, None
+        return self.template.tracks("bitlines"), self.template.tracks("wordlines")
+
+    def rules_model(self, pitch=None, height=None, rlimit=place.RLIMIT):
+        """The rows under the rules alone: no floorplan and free bitline tracks, so an unsat is the rules' own."""
+        return place.PlacementModel(self.cell, self.template, rules=self.rules, pitch=pitch, height=height,
+                                    rlimit=rlimit).build()
+
+    def joint_model(self, pitch=None, height=None, rlimit=place.RLIMIT, free=False):
+        tracks, lines = (None, None) if free else self.fixed_lines(pitch, height)
+        return channel.joint_model(self.cell, self.template, self.rules, self.floorplan(), pitch, height,
+                                   tracks, lines, rlimit)
 
 
 def _write_json(path, data):
@@ -69,136 +72,160 @@ def _write_json(path, data):
     os.replace(temporary, path)
 
 
-def _size(model):
-    grid = model.rules.grid
-    return f"{model.frame.width * grid:.3f} by {model.frame.height * grid:.3f} um"
+def _size(frame, grid):
+    return f"{frame.width * grid:.3f} by {frame.height * grid:.3f} um"
 
 
-def run_place(setup, pitch=None, height=None, rules_only=False, rlimit=place.RLIMIT, quiet=False,
-              free_tracks=False, access=False):
-    """Place one slice and write build/place/CELL.json, with a GDS for looking at when it fits."""
+def _stale(*paths):
+    for path in paths:
+        if path.exists():
+            path.unlink()
+
+
+def run_rules_only(setup, pitch=None, height=None, rlimit=place.RLIMIT, quiet=False):
+    """Rows under the rules alone, written to build/place/CELL.json with a GDS for looking at when they fit."""
     out = setup.root / "build" / "place"
-    report = out / f"{setup.cell_name}.json"
-    gds = out / f"{setup.cell_name}.gds"
-    for stale in (report, gds):
-        if stale.exists():
-            stale.unlink()
+    report, gds = out / f"{setup.cell_name}.json", out / f"{setup.cell_name}.gds"
+    _stale(report, gds)
     started = time.monotonic()
-    model = setup.model(pitch, height, rules_only, rlimit, free_tracks, access)
+    model = setup.rules_model(pitch, height, rlimit)
     placement = model.solve()
-    summary = dict(cell=setup.cell_name, result="placed" if placement else "unsat",
-                   rules_only=rules_only, access=access and not rules_only,
-                   floorplan=None if model.floorplan is None else str(setup.floorplan_path),
-                   pitch_um=round(model.frame.width * model.rules.grid, 3),
-                   height_um=round(model.frame.height * model.rules.grid, 3),
-                   rlimit=rlimit, rlimit_count=model.rlimit_used, solve_seconds=round(model.seconds, 1),
+    summary = dict(cell=setup.cell_name, result="placed" if placement else "unsat", rules_only=True,
+                   floorplan=None, pitch_um=round(model.frame.width * model.rules.grid, 3),
+                   height_um=round(model.frame.height * model.rules.grid, 3), rlimit=rlimit,
+                   rlimit_count=model.rlimit_used, solve_seconds=round(model.seconds, 1),
                    seconds=round(time.monotonic() - started, 1))
     if placement:
         summary.update(placement)
         draw.draw_placement(placement, setup.kit, setup.rules, setup.template, gds)
     _write_json(report, summary)
     if not quiet:
+        size = _size(model.frame, model.rules.grid)
         if placement:
-            print(f"{setup.cell_name}: rows fit at {_size(model)}, rlimit count {model.rlimit_used} "
+            print(f"{setup.cell_name}: rows fit at {size} under the rules alone, rlimit count {model.rlimit_used} "
                   f"({summary['seconds']} s), {report}")
         else:
-            what = "rows unsat (proved)" if rules_only else \
-                "rows unsat with the floorplan" + (" and the pin access rules" if access else "")
-            print(f"{setup.cell_name}: {what} at {_size(model)}, rlimit count {model.rlimit_used} "
+            print(f"{setup.cell_name}: rows unsat (proved) at {size}, rlimit count {model.rlimit_used} "
                   f"({summary['seconds']} s)")
     return summary
 
 
-def run_route(setup, placement, quiet=False, trace=False):
-    """Route a placed slice and write build/route/CELL.json with every tree."""
-    report = setup.root / "build" / "route" / f"{setup.cell_name}.json"
-    if report.exists():
-        report.unlink()
+def run_joint(setup, pitch=None, height=None, rlimit=place.RLIMIT, free=False, quiet=False, gds=None):
+    """Placement and channels in one model, written to build/place/CELL.json and drawn when they route."""
+    report = setup.root / "build" / "place" / f"{setup.cell_name}.json"
+    gds = gds or setup.root / "build" / "place" / f"{setup.cell_name}.gds"
+    _stale(report, gds)
     started = time.monotonic()
-    graph = route.Graph(placement, setup.rules, setup.template, setup.cell.ports)
-    graph_seconds = time.monotonic() - started
-    result = route.route(graph, solve_window=window.solve_window, trace=trace)
-    trees = {}
-    for net, edges in result.trees.items():
-        trees[net] = [dict(kind=graph.edges[index].kind, shapes=graph.edges[index].shapes) for index in edges]
-    _write_json(report, dict(cell=setup.cell_name, pitch_um=round(placement["width"] * setup.rules.grid, 3),
-                             height_um=round(placement["height"] * setup.rules.grid, 3),
-                             columns=len(graph.xs), rows=len(graph.ys), edges=len(graph.edges),
-                             iterations=result.iterations, windows=result.rounds,
-                             graph_seconds=round(graph_seconds, 1), seconds=round(time.monotonic() - started, 1),
-                             trees=trees))
+    placement, channels = setup.joint_model(pitch, height, rlimit, free)
+    build_seconds = time.monotonic() - started
+    routed = placement.check()
+    summary = dict(cell=setup.cell_name, result="routed" if routed else "floorplan unsat",
+                   floorplan=str(setup.floorplan_path), free_tracks=channels.fixed_tracks == {},
+                   pitch_um=round(placement.frame.width * setup.rules.grid, 3),
+                   height_um=round(placement.frame.height * setup.rules.grid, 3), rlimit=rlimit,
+                   rlimit_count=placement.rlimit_used, model_seconds=round(build_seconds, 1),
+                   solve_seconds=round(placement.seconds, 1))
+    if routed:
+        solved = channel.solution(placement, channels)
+        draw.draw_matrix(solved, setup.kit, setup.rules, setup.template, gds)
+        summary.update({key: solved[key] for key in ("rows", "bitlines", "wordlines", "pairs")})
+        summary["bitlines_um"] = {net: round(x * setup.rules.grid, 3) for net, x in solved["bitlines"].items()}
+        summary["wordlines_um"] = {net: round(y * setup.rules.grid, 3) for net, y in solved["wordlines"].items()}
+    summary["seconds"] = round(time.monotonic() - started, 1)
+    _write_json(report, summary)
     if not quiet:
-        print(f"{setup.cell_name}: routed in {result.iterations} iterations and {len(result.rounds)} exact windows "
-              f"({time.monotonic() - started:.1f} s), {report}")
-    return graph, result
-
-
-SEARCH_LABELS = ("rows unsat (proved)", "routed", "router gave up (not proved)",
-                 "floorplan rows unsat (not proved)")
+        size = _size(placement.frame, setup.rules.grid)
+        what = "routed" if routed else "floorplan unsat (proved)"
+        print(f"{setup.cell_name}: {what} at {size}, rlimit count {placement.rlimit_used} "
+              f"({summary['seconds']} s), {report}")
+    return summary
 
 
 def search_size(job):
-    """One size of the search in a worker of its own: a rules-only proof, then the floorplan's placement routed."""
+    """One size of the search in a worker of its own: the rules-only proof, then the joint model."""
     cell_name, template, root, pitch, height, rlimit = job
     setup = Setup(cell_name, root=root, template=template)
     started = time.monotonic()
     row = dict(pitch_um=pitch, height_um=height)
-    proof = setup.model(pitch, height, rules_only=True, rlimit=rlimit)
-    placed = proof.solve()
-    row["rlimit_count"] = proof.rlimit_used
-    if placed is None:
+    proof = setup.rules_model(pitch, height, rlimit)
+    fits = proof.solve() is not None
+    row["rules_rlimit_count"] = proof.rlimit_used
+    if not fits:
         row.update(result=SEARCH_LABELS[0], seconds=round(time.monotonic() - started, 1))
         return row
-    model = setup.model(pitch, height, rlimit=rlimit, free_tracks=True, access=True)
-    placement = model.solve()
-    if placement is None:
-        row.update(result=SEARCH_LABELS[3], seconds=round(time.monotonic() - started, 1))
-        return row
-    placement["cell"] = cell_name
-    try:
-        graph = route.Graph(placement, setup.rules, setup.template, setup.cell.ports)
-        result = route.route(graph, solve_window=window.solve_window)
-        row.update(result=SEARCH_LABELS[1], iterations=result.iterations, bitlines=placement["bitlines"],
-                   nwell=placement["nwell"])
-    except route.RouteError as error:
-        row.update(result=SEARCH_LABELS[2], note=str(error))
+    placement, channels = setup.joint_model(pitch, height, rlimit, free=True)
+    routed = placement.check()
+    row["rlimit_count"] = placement.rlimit_used
+    if routed:
+        solved = channel.solution(placement, channels)
+        row.update(result=SEARCH_LABELS[2], bitlines=solved["bitlines"], wordlines=solved["wordlines"])
+    else:
+        row["result"] = SEARCH_LABELS[1]
     row["seconds"] = round(time.monotonic() - started, 1)
     return row
 
 
+def search_sizes(pitches=None, heights=None):
+    pitches = SEARCH_PITCHES if pitches is None else pitches
+    heights = SEARCH_HEIGHTS if heights is None else heights
+    return sorted(((p, h) for p in pitches for h in heights), key=lambda size: (size[0] * size[1], size[1]))
+
+
+def least_routed(rows):
+    """The routed size of least area, the lower height first; None when nothing routed."""
+    routed = [row for row in rows if row["result"] == SEARCH_LABELS[2]]
+    if not routed:
+        return None
+    return min(routed, key=lambda row: (row["pitch_um"] * row["height_um"], row["height_um"], row["pitch_um"]))
+
+
 def run_search(setup, rlimit=place.RLIMIT, jobs=1):
-    """The plan's size list in order of area; a limit hit is a failure, never a verdict."""
-    sizes = sorted(((p, h) for p in SEARCH_PITCHES for h in SEARCH_HEIGHTS), key=lambda s: (s[0] * s[1], s[1]))
-    work = [(setup.cell_name, setup.template, str(setup.root), pitch, height, rlimit) for pitch, height in sizes]
-    print(f"{'pitch um':>9} {'height um':>10} {'area um2':>9}  {'result':<34} {'seconds':>8}")
+    """The plan's size list in order of area; a limit hit fails the search, never labels a size."""
+    work = [(setup.cell_name, setup.template, str(setup.root), pitch, height, rlimit)
+            for pitch, height in search_sizes()]
+    print(f"{'pitch um':>9} {'height um':>10} {'area um2':>9}  {'result':<26} {'seconds':>8}")
     rows = []
     with multiprocessing.get_context("fork").Pool(jobs) as pool:
         for row in pool.imap(search_size, work):
             print(f"{row['pitch_um']:9.2f} {row['height_um']:10.2f} {row['pitch_um'] * row['height_um']:9.2f}  "
-                  f"{row['result']:<34} {row['seconds']:8.1f}", flush=True)
+                  f"{row['result']:<26} {row['seconds']:8.1f}", flush=True)
             rows.append(row)
     counts = {label: sum(row["result"] == label for row in rows) for label in SEARCH_LABELS}
     print(", ".join(f"{label}: {count}" for label, count in counts.items()))
-    _write_json(setup.root / "build" / "route" / f"{setup.cell_name}.search.json", rows)
+    best = least_routed(rows)
+    if best is None:
+        print(f"{setup.cell_name}: no size of the list routes")
+    else:
+        print(f"{setup.cell_name}: least routed size {best['pitch_um']:.2f} by {best['height_um']:.2f} um")
+    _write_json(setup.root / "build" / "place" / f"{setup.cell_name}.search.json", rows)
     return rows
 
 
 def least_pitch(setup, height, rules_only, low, high, rlimit=place.RLIMIT):
-    """Least pitch on the grid at which the rows fit, by bisection between an unsat low and a fitting high."""
+    """Least pitch on the grid that fits, by bisection between an unsat low and a fitting high.
+
+    Under the rules alone this is the rows' limit; with the floorplan it is the joint model's, with free
+    bitline and wordline tracks.
+    """
     grid = setup.rules.grid
     low_steps, high_steps = setup.rules.steps(low), setup.rules.steps(high)
     runs = []
 
     def fits(steps):
-        model = setup.model(steps * grid, height, rules_only, rlimit)
-        placement = model.solve()
-        runs.append((steps * grid, placement is not None, model.rlimit_used, model.seconds))
-        return placement is not None
+        if rules_only:
+            model = setup.rules_model(steps * grid, height, rlimit)
+            fitted = model.solve() is not None
+            runs.append((steps * grid, fitted, model.rlimit_used, model.seconds))
+        else:
+            placement, _ = setup.joint_model(steps * grid, height, rlimit, free=True)
+            fitted = placement.check()
+            runs.append((steps * grid, fitted, placement.rlimit_used, placement.seconds))
+        return fitted
 
     if fits(low_steps):
-        raise BuildError(f"{setup.cell_name}: rows fit at the lower end {low} um of the bisection")
+        raise BuildError(f"{setup.cell_name}: it fits at the lower end {low} um of the bisection")
     if not fits(high_steps):
-        raise BuildError(f"{setup.cell_name}: rows do not fit at the upper end {high} um of the bisection")
+        raise BuildError(f"{setup.cell_name}: it does not fit at the upper end {high} um of the bisection")
     while high_steps - low_steps > 1:
         middle = (low_steps + high_steps) // 2
         if fits(middle):
@@ -213,21 +240,17 @@ def build(cell_name, template_path="templates/sg13g2.toml", root=".", quiet=Fals
     root = setup.root
     gds = root / "build" / "gds" / f"{cell_name}.gds"
     lef_path = root / "build" / "lef" / f"{cell_name}.lef"
-    for stale in (gds, lef_path):
-        if stale.exists():
-            stale.unlink()
+    _stale(gds, lef_path)
     started = time.monotonic()
     if cell_name in draw.TAP_VARIANTS:
         if setup.cell.devices:
             raise BuildError(f"{setup.schematic}: a tap slice holds no devices")
         draw.draw_tap(setup.kit, setup.rules, setup.template, cell_name, gds)
     else:
-        summary = run_place(setup, quiet=quiet, access=True)
-        if summary["result"] != "placed":
-            raise BuildError(f"{cell_name}: rows with pin access unsat at the template's size "
-                             f"{summary['pitch_um']:.3f} by {summary['height_um']:.3f} um")
-        graph, result = run_route(setup, summary, quiet=quiet)
-        draw.draw_routed(summary, graph, result.trees, setup.kit, setup.rules, setup.template, gds)
+        summary = run_joint(setup, quiet=quiet, gds=gds)
+        if summary["result"] != "routed":
+            raise BuildError(f"{cell_name}: floorplan unsat (proved) at the template's size "
+                             f"{summary['pitch_um']:.3f} by {summary['height_um']:.3f} um with its tracks")
     directions = setup.cell.directions or {port: "B" for port in setup.cell.ports}
     lef.write_lef(gds, cell_name, lef_path, directions, f"schematic {setup.schematic}")
     if not quiet:
@@ -240,18 +263,17 @@ def main(argv=None):
     build_parser = commands.add_parser("build", help="place, route, draw and write the views of one slice")
     build_parser.add_argument("cell")
     build_parser.add_argument("--template", default="templates/sg13g2.toml")
-    place_parser = commands.add_parser("place", help="place one slice, or search the plan's size list")
+    place_parser = commands.add_parser("place", help="solve one slice, or search the plan's size list")
     place_parser.add_argument("cell")
     place_parser.add_argument("--template", default="templates/sg13g2.toml")
     place_parser.add_argument("--pitch", type=float, help="bit pitch in um instead of the template's")
     place_parser.add_argument("--height", type=float, help="slice height in um instead of the template's")
     place_parser.add_argument("--rules-only", action="store_true",
-                              help="no floorplan file and free bitline tracks, as for an unsat proof")
-    place_parser.add_argument("--access", action="store_true",
-                              help="add the pin access rules that the routing stage needs")
+                              help="rows under the rules alone, without the floorplan, as for an unsat proof")
+    place_parser.add_argument("--free-tracks", action="store_true",
+                              help="let the solver place the bitline and wordline tracks")
     place_parser.add_argument("--rlimit", type=int, default=place.RLIMIT)
-    place_parser.add_argument("--search", action="store_true",
-                              help="place and route the plan's size list in order of area")
+    place_parser.add_argument("--search", action="store_true", help="solve the plan's size list in order of area")
     place_parser.add_argument("--jobs", type=int, default=1, help="sizes of the search solved at once")
     place_parser.add_argument("--least", nargs=2, type=float, metavar=("LOW", "HIGH"),
                               help="least pitch between an unsat LOW and a fitting HIGH, at the given height")
@@ -267,14 +289,17 @@ def main(argv=None):
         if args.least:
             height = args.height if args.height is not None else setup.template.um("slice_height")
             pitch, runs = least_pitch(setup, height, args.rules_only, *args.least, rlimit=args.rlimit)
+            unsat = "rows unsat (proved)" if args.rules_only else "floorplan unsat (proved)"
             for value, fits, count, seconds in runs:
-                print(f"  pitch {value:.3f} um: {'rows fit' if fits else 'rows unsat (proved)'}, "
-                      f"rlimit count {count} ({seconds:.1f} s)")
-            what = "rules only" if args.rules_only else "with the floorplan"
+                print(f"  pitch {value:.3f} um: {'fits' if fits else unsat}, rlimit count {count} ({seconds:.1f} s)")
+            what = "rules only" if args.rules_only else "with the floorplan and its channels"
             print(f"{args.cell}: least pitch {pitch:.3f} um at height {height:.2f} um, {what}")
             return 0
-        summary = run_place(setup, args.pitch, args.height, args.rules_only, args.rlimit, access=args.access)
-        return 0 if summary["result"] == "placed" else 2
+        if args.rules_only:
+            summary = run_rules_only(setup, args.pitch, args.height, args.rlimit)
+            return 0 if summary["result"] == "placed" else 2
+        summary = run_joint(setup, args.pitch, args.height, args.rlimit, args.free_tracks)
+        return 0 if summary["result"] == "routed" else 2
     except ERRORS + (BuildError,) as error:
         print(f"gusset: {error}", file=sys.stderr)
         return 1

@@ -63,15 +63,18 @@ class Canvas:
                 os.unlink(temporary)
 
 
-def _contacts_along(length, pitch, end, cnt):
-    """Centres of a row of contacts over [0, length] with the given largest pitch and end distance."""
+def _contacts_along(name, length, pitch, end, least, grid):
+    """Centres of a row of contacts over [0, length], the end ones at end from each side.
+
+    The fewest steps that keep to pitch are taken and the remainder is spread over them,
+    so neighbouring steps differ by at most one grid step.
+    """
     usable = length - 2 * end
-    count = max(2, -(-usable // pitch) + 1)
-    step = usable // (count - 1)
-    if step < cnt:
-        count = max(1, usable // cnt + 1)
-        step = usable // max(1, count - 1)
-    return [end + k * step for k in range(count)]
+    count = max(1, -(-usable // pitch))
+    if usable <= 0 or usable // count < least:
+        raise DrawError(f"{name}: no count of contacts fits {length * grid:.3f} um with steps from "
+                        f"{least * grid:.3f} to {pitch * grid:.3f} um and ends at {end * grid:.3f} um")
+    return [end + k * usable // count for k in range(count + 1)]
 
 
 def guard_bars(canvas, rules, template, width, height, bottom=True, top=True):
@@ -82,8 +85,13 @@ def guard_bars(canvas, rules, template, width, height, bottom=True, top=True):
     pitch = round(template.um("guard_ring_contact_pitch") / g)
     end = round(template.um("guard_ring_end_contact") / g)
     cnt = rules.cnt
-    end = min(end, pitch // 2)
-    centres = _contacts_along(width, pitch, end, cnt + rules.cnt_space)
+    least = cnt + rules.cnt_space
+
+    # The bar continues into the neighbour, so the join also holds to the pitch and to Cnt.b.
+    if not least <= 2 * end <= pitch:
+        raise DrawError(f"{canvas.top.name}: guard contacts at {end * g:.3f} um from the edge leave "
+                        f"{2 * end * g:.3f} um across a join, outside {least * g:.3f} to {pitch * g:.3f} um")
+    centres = _contacts_along(canvas.top.name, width, pitch, end, least, g)
     extend = max(rules.psd_nact, rules.psd_tap)
     if bottom:
         canvas.box("Activ", 0, 0, width, guard)
@@ -198,7 +206,6 @@ def draw_tap(kit, rules, template, name, out_path):
     guard = round(template.um("guard_ring_width") / g)
     rail = round(template.um("rail") / g)
     contact_pitch = round(template.um("guard_ring_contact_pitch") / g)
-    end = min(round(template.um("guard_ring_end_contact") / g), contact_pitch // 2)
     strip = rail + 2 * r.m1_space + 2 * r.m1_width
     end_width = 2 * guard + 2 * r.act_space + 2 * r.nw_tap
     width = {"row": end_width, "column": pitch, "corner": end_width}[variant]
@@ -222,10 +229,13 @@ def draw_tap(kit, rules, template, name, out_path):
     canvas.box("pSD", x0 - r.psd_nact, guard, x0 + guard + r.psd_nact, ptap_top + r.psd_tap)
     canvas.box("Activ", x0, ntap_bottom, x0 + guard, height - guard)
     canvas.box("NWell", -r.nw_tap, nwell, width + r.nw_tap, height + r.nw_tap)
+
+    # The span ends are the join with the horizontal bar and the end of the Activ, so only
+    # the contacts between them are drawn.
     for low, high in ((guard, ptap_top), (ntap_bottom, height - guard)):
-        span = high - low
-        for y in _contacts_along(span + 2 * end, contact_pitch, end, r.cnt + r.cnt_space)[1:-1]:
-            canvas.square("Cont", x0 + guard // 2, low - end + y, r.cnt)
+        centres = _contacts_along(name, high - low, contact_pitch, 0, r.cnt + r.cnt_space, g)
+        for y in centres[1:-1]:
+            canvas.square("Cont", x0 + guard // 2, low + y, r.cnt)
     canvas.box("Metal1", x0 + (guard - r.m1_width) // 2 - 10, 0, x0 + (guard + r.m1_width) // 2 + 10,
                ptap_top)
     canvas.box("Metal1", x0 + (guard - r.m1_width) // 2 - 10, ntap_bottom, x0 + (guard + r.m1_width) // 2 + 10,
@@ -241,42 +251,25 @@ def draw_tap(kit, rules, template, name, out_path):
     return out_path
 
 
-def draw_routed(placement, graph, trees, kit, rules, template, out_path):
-    """Placed devices and the chosen trees, drawn as solved; labels on the ports and storage nodes."""
+def draw_matrix(solution, kit, rules, template, out_path):
+    """A solved gate-matrix slice: frame, guard bars, wells and every shape of the model."""
     r = rules
-    canvas = _placed_devices(placement, kit, r, template)
-    width = placement["width"]
-    rows = {row["slot"]: row for row in placement["rows"]}
+    canvas = Canvas(kit, solution["cell"], r.grid)
+    width, height = solution["width"], solution["height"]
+    canvas.box("prBoundary", 0, 0, width, height, "boundary")
+    guard_bars(canvas, r, template, width, height)
 
-    # fixed wires of the template and the diffusion contacts
-    drawn = set()
-    for net, layer, box in graph.fixed:
-        if layer in ("Activ", "GatPoly") or net.startswith("<") or net in SUPPLIES and layer == "Metal1" \
-                and box[2] - box[0] == width:
-            continue
-        if (layer, box) not in drawn:
-            drawn.add((layer, box))
-            canvas.box(layer, *box)
-    for region in placement["regions"]:
-        if region["contact"] is not None and region["net"] in STORAGE:
-            row = rows[region["row"]]
-            canvas.text("TEXT", "drawing", region["net"], region["contact"], row["y"] + row["w"] // 2)
+    # wells and implants of the pMOS rows
+    if "p" in solution["kinds"]:
+        guard = solution["guard"]
+        canvas.box("NWell", -r.nw_tap, solution["nwell"], width + r.nw_tap, height + r.nw_tap)
+        canvas.box("pSD", -r.psd_pact, solution["psd"], width + r.psd_pact, height - guard - r.psd_ntap)
 
-    # the trees as chosen
-    for net in sorted(trees):
-        for index in trees[net]:
-            for layer, box in graph.edges[index].shapes:
-                if (layer, box) not in drawn:
-                    drawn.add((layer, box))
-                    canvas.box(layer, *box)
-
-    # port labels on metal
-    for net in graph.ports:
-        if net in SUPPLIES:
-            continue
-        label = graph.label_of(net, trees.get(net, ()))
-        if label is None:
-            raise DrawError(f"{placement['cell']}: port {net} has no metal to carry its label")
-        canvas.pin(label[0], net, *label[1])
+    for shape in solution["shapes"]:
+        canvas.box(shape["layer"], *shape["box"])
+        if shape["pin"]:
+            canvas.pin(shape["layer"], shape["net"], *shape["box"])
+    for label in solution["labels"]:
+        canvas.text("TEXT", "drawing", label["net"], label["x"], label["y"])
     canvas.write(out_path)
     return out_path

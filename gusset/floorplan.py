@@ -1,14 +1,15 @@
 """Reader for the per-cell floorplan files (cells/CELL.floorplan.toml)."""
 
-import math
 import tomllib
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 from .errors import FileKeyError
-from .template import GRID_NM
 
-ROW_KEYS = ("devices", "order", "band")
+KEYS = ("row", "column")
+ROW_KEYS = ("chains",)
+COLUMN_KEYS = ("gates",)
 KIND_NAMES = {"n": "nMOS", "p": "pMOS"}
 
 
@@ -18,16 +19,27 @@ class FloorplanError(FileKeyError):
 
 @dataclass(frozen=True)
 class FloorRow:
-    devices: tuple[str, ...]
-    order: tuple[str, ...] | None
-    band: tuple[float, float] | None
+    chains: tuple[tuple[str, ...], ...]
     kind: str
+
+
+@dataclass(frozen=True)
+class Column:
+    gates: tuple[str, ...]
+    net: str
 
 
 @dataclass(frozen=True)
 class Floorplan:
     path: Path
     rows: tuple[FloorRow, ...]
+    columns: tuple[Column, ...]
+
+    def row_of(self, device):
+        for index, row in enumerate(self.rows):
+            if any(device in chain for chain in row.chains):
+                return index
+        raise KeyError(device)
 
 
 def path_for(root, cell_name) -> Path:
@@ -52,110 +64,182 @@ def load(path, cell) -> Floorplan:
         raise FloorplanError(path, None, "not valid TOML (nested too deeply)") from None
 
     for key in data:
-        if key != "row":
+        if key not in KEYS:
             raise FloorplanError(path, key, "unknown key")
-    tables = data.get("row", [])
-    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
-        raise FloorplanError(path, "row", "must be an array of [[row]] tables")
+    reader = _Reader(path, cell)
+    rows = tuple(reader.row(index, table) for index, table in enumerate(reader.tables(data, "row")))
+    reader.all_placed()
+    columns = tuple(reader.column(index, table) for index, table in enumerate(reader.tables(data, "column")))
+    plan = Floorplan(path, rows, columns)
+    reader.crossings(plan)
+    return plan
 
-    reader = _RowReader(path, cell)
-    rows = tuple(reader.row(index, table) for index, table in enumerate(tables))
-    return Floorplan(path, rows)
+
+def chain_orientations(chain, devices):
+    """Every way to turn the devices of a chain so that neighbours share a diffusion net.
+
+    Each entry holds a (left net, right net) pair for every device, from left to right.
+    """
+    sides = []
+    for name in chain:
+        device = devices[name]
+        turns = [(device.drain, device.source), (device.source, device.drain)]
+        sides.append(turns[:1] if turns[0] == turns[1] else turns)
+    found = []
+    for choice in product(*sides):
+        if all(left[1] == right[0] for left, right in zip(choice, choice[1:])):
+            found.append(choice)
+    return found
 
 
-class _RowReader:
+class _Reader:
     def __init__(self, path, cell):
         self.path = path
         self.cell = cell
-        self.kinds = {device.name: device.kind for device in cell.devices}
-        self.placed = {}       # device name to the index of its row
+        self.devices = {device.name: device for device in cell.devices}
+        self.placed = {}       # device name to (row, chain) where it was first named
+        self.columned = {}     # device name to the index of its column
 
     def fail(self, key, message):
         raise FloorplanError(self.path, key, message)
+
+    def tables(self, data, key):
+        tables = data.get(key, [])
+        if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
+            self.fail(key, f"must be an array of [[{key}]] tables")
+        return tables
+
+    def names(self, key, value, what):
+        if not isinstance(value, list) or not all(isinstance(name, str) for name in value):
+            self.fail(key, f"must be a list of {what}")
+        if not value:
+            self.fail(key, f"must name at least one {what[:-1]}")
+        for name in value:
+            if name not in self.devices:
+                self.fail(key, f"no device {name} in {self.cell.name}{_hint(name, self.devices)}")
+        return value
 
     def row(self, index, table):
         prefix = f"row[{index}]"
         for key in table:
             if key not in ROW_KEYS:
                 self.fail(f"{prefix}.{key}", "unknown key")
-        if "devices" not in table:
-            self.fail(f"{prefix}.devices", "missing from the row")
+        if "chains" not in table:
+            self.fail(f"{prefix}.chains", "missing from the row")
+        key = f"{prefix}.chains"
+        value = table["chains"]
+        if not isinstance(value, list) or not value:
+            self.fail(key, "must be a list of chains, each a list of device names")
 
-        devices = self.devices(index, f"{prefix}.devices", table["devices"])
-        order = self.order(f"{prefix}.order", table["order"], devices) if "order" in table else None
-        band = self.band(f"{prefix}.band", table["band"]) if "band" in table else None
-        return FloorRow(devices, order, band, self.kinds[devices[0]])
+        chains = []
+        for number, chain in enumerate(value):
+            chain_key = f"{key}[{number}]"
+            names = self.names(chain_key, chain, "device names")
+            for name in names:
+                if name in self.placed:
+                    self.fail(chain_key, f"{name} is already in {self.placed[name]}")
+                self.placed[name] = chain_key
+            if not chain_orientations(names, self.devices):
+                pair = _unshared(names, self.devices)
+                if pair:
+                    self.fail(chain_key, f"{pair[0]} and {pair[1]} are neighbours but share no diffusion net")
+                self.fail(chain_key, "the devices cannot be turned so that every pair of neighbours shares "
+                                     "a diffusion net")
+            chains.append(tuple(names))
 
-    def names(self, key, value):
-        if not isinstance(value, list) or not all(isinstance(name, str) for name in value):
-            self.fail(key, "must be a list of device names")
-        return value
+        kinds = {name: self.devices[name].kind for chain in chains for name in chain}
+        first = chains[0][0]
+        for name, kind in kinds.items():
+            if kind != kinds[first]:
+                self.fail(key, f"a row holds devices of one kind, but {first} is {_kind_name(kinds[first])} "
+                               f"and {name} is {_kind_name(kind)}")
+        return FloorRow(tuple(chains), kinds[first])
 
-    def devices(self, index, key, value):
-        names = self.names(key, value)
-        if not names:
-            self.fail(key, "must name at least one device")
+    def all_placed(self):
+        for name in self.devices:
+            if name not in self.placed:
+                self.fail("row", f"{name} is in no chain")
 
-        seen = []
-        for name in names:
-            if name not in self.kinds:
-                self.fail(key, f"no device {name} in {self.cell.name}{_hint(name, self.kinds)}")
-            if name in seen:
-                self.fail(key, f"{name} appears twice")
-            if name in self.placed:
-                self.fail(key, f"{name} is already in row[{self.placed[name]}]")
-            seen.append(name)
-
-        first = names[0]
-        for name in names[1:]:
-            if self.kinds[name] != self.kinds[first]:
-                self.fail(key, f"a row holds devices of one kind, but {first} is "
-                               f"{_kind_name(self.kinds[first])} and {name} is "
-                               f"{_kind_name(self.kinds[name])}")
-        for name in names:
-            self.placed[name] = index
-        return tuple(names)
-
-    def order(self, key, value, devices):
-        names = self.names(key, value)
+    def column(self, index, table):
+        prefix = f"column[{index}]"
+        for key in table:
+            if key not in COLUMN_KEYS:
+                self.fail(f"{prefix}.{key}", "unknown key")
+        if "gates" not in table:
+            self.fail(f"{prefix}.gates", "missing from the column")
+        key = f"{prefix}.gates"
+        names = self.names(key, table["gates"], "device names")
         if len(names) < 2:
-            self.fail(key, "must name at least two devices")
+            self.fail(key, "must name at least two gates, because every gate is a column of its own anyway")
 
-        seen = []
+        rows = {}
+        first = self.devices[names[0]]
         for name in names:
-            if name not in devices:
-                self.fail(key, f"{name} is not among the row's devices{_hint(name, devices)}")
-            if name in seen:
-                self.fail(key, f"{name} appears twice")
-            seen.append(name)
-        return tuple(names)
+            device = self.devices[name]
+            if name in self.columned:
+                self.fail(key, f"{name} is already in column[{self.columned[name]}]")
+            self.columned[name] = index
+            if device.gate != first.gate:
+                self.fail(key, f"a column carries one net, but {first.name} has its gate on {first.gate} "
+                               f"and {name} on {device.gate}")
+            if device.l != first.l:
+                self.fail(key, f"a column has one gate length, but {first.name} is {first.l} um long "
+                               f"and {name} {device.l} um")
+            row = self.placed[name].split(".")[0]
+            if row in rows:
+                self.fail(key, f"{rows[row]} and {name} are both in {row}, and a straight column "
+                               "crosses a row once")
+            rows[row] = name
+        return Column(tuple(names), first.gate)
 
-    def band(self, key, value):
-        if not isinstance(value, list) or len(value) != 2:
-            self.fail(key, "must be a list of two numbers, the least and greatest y in um")
+    def crossings(self, plan):
+        """Refuse a column that the chain and column order force across a row's diffusion."""
+        group = {}
+        for device in self.devices:
+            group[device] = device
+        for index, column in enumerate(plan.columns):
+            for name in column.gates:
+                group[name] = f"column[{index}]"
+        before = {node: set() for node in set(group.values())}
+        for row in plan.rows:
+            ordered = [name for chain in row.chains for name in chain]
+            for left, right in zip(ordered, ordered[1:]):
+                before[group[left]].add(group[right])
 
-        bounds = []
-        for what, number in zip(("least", "greatest"), value):
-            if isinstance(number, bool) or not isinstance(number, (int, float)):
-                self.fail(key, f"{what} y must be a number, not {number!r}")
-            number = float(number)
-            self.on_grid(key, number, what)
-            if number < 0:
-                self.fail(key, f"{what} y must not be negative, not {number}")
-            bounds.append(number)
+        # transitive closure of "lies left of"; a cycle means no placement exists
+        reach = {}
+        for node in before:
+            seen, stack = set(), list(before[node])
+            while stack:
+                other = stack.pop()
+                if other not in seen:
+                    seen.add(other)
+                    stack.extend(before[other])
+            reach[node] = seen
+        for node, seen in reach.items():
+            if node in seen:
+                self.fail("column", f"the chains and columns put {node} left of itself, so no placement exists")
 
-        least, greatest = bounds
-        if least > greatest:
-            self.fail(key, f"least y {least} um is above greatest y {greatest} um")
-        return least, greatest
+        for index, column in enumerate(plan.columns):
+            node = f"column[{index}]"
+            gate_rows = {plan.row_of(name) for name in column.gates}
+            for row_index in range(min(gate_rows) + 1, max(gate_rows)):
+                if row_index in gate_rows:
+                    continue
+                for chain in plan.rows[row_index].chains:
+                    left = [name for name in chain if node in reach[group[name]]]
+                    right = [name for name in chain if group[name] in reach[node]]
+                    if left and right:
+                        self.fail(f"{node}.gates", f"the column would cross the diffusion of row[{row_index}] "
+                                                   f"between {left[-1]} and {right[0]}, where it is no gate")
 
-    def on_grid(self, key, value, what):
-        scaled = value * 1000
-        if not math.isfinite(scaled):
-            self.fail(key, f"{what} y {value} um is not a finite length")
-        nanometres = round(scaled)
-        if abs(scaled - nanometres) > 1e-6 or nanometres % GRID_NM:
-            self.fail(key, f"{what} y {value} um is off the {GRID_NM} nm grid")
+
+def _unshared(chain, devices):
+    for left, right in zip(chain, chain[1:]):
+        first, second = devices[left], devices[right]
+        if not {first.drain, first.source} & {second.drain, second.source}:
+            return left, right
+    return None
 
 
 def _hint(name, names):

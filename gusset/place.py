@@ -1,8 +1,6 @@
-"""Placement stage: diffusion rows, device order, flips, sharing and poly contacts, from z3.
+"""Placement stage, from z3: the rules-only row model and the gate-matrix placement of chains and columns.
 
-Every length is an integer number of kit grid steps, so the model is exact on the
-5 nm grid. Devices sit in horizontal diffusion rows with straight vertical gates,
-and each gate gets a poly contact in the gap above or below its row.
+Every length is an integer number of kit grid steps, so both models are exact on the 5 nm grid.
 """
 
 import math
@@ -11,6 +9,7 @@ from dataclasses import dataclass, field
 
 import z3
 
+from .floorplan import chain_orientations
 from .rules import Rules
 
 RLIMIT = 200_000_000
@@ -93,16 +92,13 @@ def _internal_nets(cell):
 
 
 class PlacementModel:
-    def __init__(self, cell, template, kit=None, rules=None, pitch=None, height=None, floorplan=None,
-                 tracks=None, sensitive=None, rlimit=RLIMIT, access=False):
+    def __init__(self, cell, template, kit=None, rules=None, pitch=None, height=None, sensitive=None,
+                 rlimit=RLIMIT):
         if rules is None:
             rules = Rules.from_kit(kit)
         self.cell = cell
         self.rules = rules
         self.frame = frame_for(cell.name, template, rules, pitch, height)
-        self.floorplan = floorplan
-        self.access = access
-        self.fixed_tracks = {net: rules.steps(x) for net, x in (tracks or {}).items()}
         self.sensitive = sensitive if sensitive is not None else default_sensitive_pairs()
         self.rlimit = rlimit
         self.devices = list(cell.devices)
@@ -185,7 +181,6 @@ class PlacementModel:
         self._supplies()
         self._bitlines()
         self._hardening()
-        self._floorplan()
         self._redundant()
         return self
 
@@ -397,12 +392,6 @@ class PlacementModel:
                             self.pad_y[i] - clear >= self.y[low] + self.row_w[low],
                             2 * (self.pad_y[i] - landing_y - r.m1_space - via_half)
                             >= 2 * self.y[low] + self.row_w[low])))
-                # pin access for routing: the supply straps of a row next to a rail leave its poly contacts
-                # no way out on the rail's side, so they face away from the rail, unless the row is the only one
-                if self.access:
-                    self._add(z3.Not(z3.And(self.inrow[i][s], self.up[i], self.top[s], z3.Not(self.bottom[s]))))
-                    self._add(z3.Not(z3.And(self.inrow[i][s], z3.Not(self.up[i]), self.bottom[s],
-                                            z3.Not(self.top[s]))))
                 self._add(z3.Implies(z3.And(self.inrow[i][s], self.up[i], self.top[s]),
                                      z3.And(self.pad_y[i] + clear <= frame.height - frame.guard,
                                             self.pad_y[i] + landing_y + r.m1_space <= frame.height - frame.rail)))
@@ -573,8 +562,6 @@ class PlacementModel:
         self.tracks = {net: self._int(f"track_{net}") for net in nets}
         for net, track in self.tracks.items():
             self._add(track >= r.m2_edge, track <= frame.width - r.m2_edge)
-            if net in self.fixed_tracks:
-                self._add(track == self.fixed_tracks[net])
         names = list(self.tracks)
         for k, first in enumerate(names):
             for second in names[k + 1:]:
@@ -584,22 +571,6 @@ class PlacementModel:
             for side in (0, 1):
                 for net in [net for net in self.side_nets(i, side) if net in self.tracks]:
                     self._add(z3.Implies(self.side_is(i, side, net), self.contact[i][side] == self.tracks[net]))
-
-        # pin access for routing: a Via1 can rise from every signal contact and poly contact, because no
-        # bitline track lies within a Metal2 pitch of it
-        if not self.access:
-            return
-        for i in range(len(self.devices)):
-            for track in self.tracks.values():
-                self._add(z3.Or(self.pad_x[i] - track >= r.m2_pitch, track - self.pad_x[i] >= r.m2_pitch))
-            for side in (0, 1):
-                for net in self.side_nets(i, side):
-                    if net in self.tracks or net in SUPPLIES:
-                        continue
-                    centre = self.contact[i][side]
-                    for track in self.tracks.values():
-                        self._add(z3.Implies(z3.And(self.side_is(i, side, net), self.has_contact[i][side]),
-                                             z3.Or(centre - track >= r.m2_pitch, track - centre >= r.m2_pitch)))
 
     # hardening
     def _hardening(self):
@@ -683,30 +654,6 @@ class PlacementModel:
                     return True
         return False
 
-    # designer constraints
-    def _floorplan(self):
-        if self.floorplan is None:
-            return
-        r = self.rules
-        index = {d.name: i for i, d in enumerate(self.devices)}
-        anchors = []
-        for row in self.floorplan.rows:
-            members = [index[name] for name in row.devices]
-            first = members[0]
-            for other in members[1:]:
-                self._add(self.same[(first, other)])
-            if row.order:
-                ordered = [index[name] for name in row.order]
-                for left, right in zip(ordered, ordered[1:]):
-                    self._add(self.x[left] < self.x[right])
-            if row.band:
-                low, high = (r.steps(value) for value in row.band)
-                self._add(self.row_y[first] >= low, self.row_y[first] <= high)
-            for other in anchors:
-                if self.devices[other].kind == self.devices[first].kind:
-                    self._add(z3.Not(self.same[(first, other)]))
-            anchors.append(first)
-
     # sound bounds that let z3 refute a short pitch without trying every order
     def _redundant(self):
         r = self.rules
@@ -724,9 +671,7 @@ class PlacementModel:
         self._add(z3.BoolVal(len(tracks) * r.m2_pitch <= frame.width, self.context))
 
         # a mirrored placement is as good as the original when nothing fixes the x direction
-        mirror_free = (not self.fixed_tracks
-                       and all((length - r.poly_pad) % 2 == 0 for length in self.length)
-                       and (self.floorplan is None or not any(row.order for row in self.floorplan.rows)))
+        mirror_free = all((length - r.poly_pad) % 2 == 0 for length in self.length)
         if mirror_free and tracks:
             first = tracks[sorted(tracks)[0]]
             self._add(2 * first <= frame.width)
@@ -847,3 +792,471 @@ def _statistic(stats, key):
         if name == key:
             return value
     return None
+
+
+# gate-matrix placement
+
+def band_of_row(row):
+    return 2 * row + 1
+
+
+def band_of_channel(channel):
+    return 2 * channel
+
+
+def channel_zone(channel):
+    """Bands that a channel's wires can reach: the channel and the rows on either side."""
+    return (2 * channel - 1, 2 * channel + 1)
+
+
+@dataclass
+class Shape:
+    """One rectangle of the model, in grid steps, with the condition under which it is drawn.
+
+    The zone is the range of bands (channel c is band 2c, row r band 2r + 1) that the shape can reach,
+    so that shapes of bands that a whole row keeps apart need no spacing constraint.
+    """
+
+    layer: str
+    net: str
+    box: tuple
+    present: object = None
+    zone: tuple | None = None
+    group: str | None = None
+    pin: bool = False
+    drawn: bool = True
+
+    def key(self):
+        return self.group if self.group is not None else self.net
+
+
+@dataclass
+class Region:
+    net: str
+    row: int
+    chain: int
+    index: int
+    x0: object
+    x1: object
+    contact: object
+    cy: int | object
+    kind: str
+
+
+@dataclass
+class MatrixColumn:
+    index: int
+    net: str
+    gates: tuple
+    rows: tuple
+    length: int
+    x: object
+    low: object = None
+    high: object = None
+    pads: dict = field(default_factory=dict)     # channel to (present, y)
+
+    @property
+    def centre(self):
+        return self.x + self.length // 2
+
+
+def plain_nets(cell):
+    """Nets with two diffusion terminals and nothing else, which a shared region joins without a contact."""
+    return _internal_nets(cell)
+
+
+class MatrixPlacement:
+    """Rows, chains and columns of a gate-matrix slice, with the shapes that they draw.
+
+    The channel model adds its wires to the same solver, so that rows and channel tracks are
+    chosen together.
+    """
+
+    def __init__(self, cell, template, rules, floorplan, pitch=None, height=None, sensitive=None,
+                 rlimit=RLIMIT):
+        self.cell = cell
+        self.rules = rules
+        self.template = template
+        self.floorplan = floorplan
+        self.frame = frame_for(cell.name, template, rules, pitch, height)
+        self.sensitive = sensitive if sensitive is not None else default_sensitive_pairs()
+        self.rlimit = rlimit
+        self.devices = {device.name: device for device in cell.devices}
+        for device in cell.devices:
+            if device.m != 1:
+                raise PlaceError(f"{cell.name}: {device.name} has m = {device.m}; draw each finger as a device")
+            width = rules.steps(device.w)
+            if width < rules.cnt + 2 * rules.cnt_act:
+                raise PlaceError(f"{cell.name}: {device.name} is {device.w} um wide, too narrow for a "
+                                 "diffusion contact")
+            if width % 2 or rules.steps(device.l) % 2:
+                raise PlaceError(f"{cell.name}: {device.name} is {device.w} by {device.l} um, an odd number of "
+                                 "grid steps, so its contacts cannot be centred on the grid")
+        self.plain = plain_nets(cell)
+        self.context = z3.Context()
+        self.solver = z3.Solver(ctx=self.context)
+        self.solver.set("random_seed", SEED)
+        self.solver.set("rlimit", rlimit)
+        self.rlimit_used = None
+        self.seconds = None
+        self.shapes = []
+        self.touching = set()
+        self.rows = len(floorplan.rows)
+        self.channels = self.rows + 1
+
+    # helpers
+    def int(self, name):
+        return z3.Int(name, self.context)
+
+    def bool(self, name):
+        return z3.Bool(name, self.context)
+
+    def true(self):
+        return z3.BoolVal(True, self.context)
+
+    def false(self):
+        return z3.BoolVal(False, self.context)
+
+    def any(self, terms):
+        terms = list(terms)
+        return z3.Or(terms) if terms else self.false()
+
+    def all(self, terms):
+        terms = list(terms)
+        return z3.And(terms) if terms else self.true()
+
+    def add(self, *constraints):
+        self.solver.add(*constraints)
+
+    def shape(self, layer, net, box, present=None, zone=None, group=None, pin=False, drawn=True):
+        """A shape of the model; shapes of one group may touch, every other pair keeps its layer's space."""
+        if group is None:
+            group = f"{layer} {len(self.shapes)}"
+        shape = Shape(layer, net, tuple(box), present, zone, group, pin, drawn)
+        self.shapes.append(shape)
+        return shape
+
+    def least_of(self, target, candidates):
+        """target is the least of the present candidates, given as (present, value) pairs."""
+        self.add(*[z3.Implies(present, target <= value) for present, value in candidates])
+        self.add(self.any(z3.And(present, target == value) for present, value in candidates))
+
+    def greatest_of(self, target, candidates):
+        self.add(*[z3.Implies(present, target >= value) for present, value in candidates])
+        self.add(self.any(z3.And(present, target == value) for present, value in candidates))
+
+    # model
+    def build(self):
+        self._rows()
+        self._columns()
+        self._chains()
+        self._poly()
+        self._hardening()
+        return self
+
+    def _rows(self):
+        r = self.rules
+        frame = self.frame
+        self.row_y = []
+        self.row_top = []
+        self.row_kind = []
+        for index, row in enumerate(self.floorplan.rows):
+            widths = set()
+            for chain in row.chains:
+                chain_widths = {r.steps(self.devices[name].w) for name in chain}
+                if len(chain_widths) > 1:
+                    raise PlaceError(f"{self.cell.name}: the chain {' '.join(chain)} mixes device widths, and a "
+                                     "chain's diffusion is one rectangle")
+                widths |= chain_widths
+            y = self.int(f"row_{index}")
+            top = y + max(widths)
+            low, high = frame.bands[row.kind]
+            self.add(y >= low, top <= high)
+            self.row_y.append(y)
+            self.row_top.append(top)
+            self.row_kind.append(row.kind)
+        for lower in range(self.rows - 1):
+            self.add(self.row_y[lower + 1] >= self.row_top[lower] + r.act_space)
+
+    def channel_floor(self, channel):
+        """Lowest y that a channel's wires may take: the bottom of the row below, beside whose diffusion they
+        may pass, or the guard bar."""
+        return self.row_y[channel - 1] if channel > 0 else self.frame.guard
+
+    def channel_ceiling(self, channel):
+        return self.row_top[channel] if channel < self.rows else self.frame.height - self.frame.guard
+
+    def _columns(self):
+        r = self.rules
+        frame = self.frame
+        self.columns = []
+        self.column_of = {}
+        listed = [(column.net, column.gates) for column in self.floorplan.columns]
+        listed_gates = {name for _, gates in listed for name in gates}
+        for chain_row in self.floorplan.rows:
+            for chain in chain_row.chains:
+                for name in chain:
+                    if name not in listed_gates:
+                        listed.append((self.devices[name].gate, (name,)))
+        for index, (net, gates) in enumerate(listed):
+            rows = tuple(sorted(self.floorplan.row_of(name) for name in gates))
+            length = r.steps(self.devices[gates[0]].l)
+            column = MatrixColumn(index, net, tuple(gates), rows, length, self.int(f"col_{index}"))
+            self.add(column.x >= r.poly_edge, column.x + length <= frame.width - r.poly_edge)
+            self.columns.append(column)
+            for name in gates:
+                self.column_of[name] = column
+
+    def _chains(self):
+        r = self.rules
+        frame = self.frame
+        half = r.cnt // 2
+        self.regions = []
+        self.chains = []
+        for row_index, row in enumerate(self.floorplan.rows):
+            previous_end = None
+            for chain_index, chain in enumerate(row.chains):
+                turns = chain_orientations(chain, self.devices)[0]
+                name = f"{row_index}_{chain_index}"
+                start, end = self.int(f"a_{name}"), self.int(f"b_{name}")
+                width = r.steps(self.devices[chain[0]].w)
+                y = self.row_y[row_index]
+                cy = y + width // 2
+                gates = [self.column_of[device].x for device in chain]
+                lengths = [r.steps(self.devices[device].l) for device in chain]
+                bounds = [start]
+                for gate, length in zip(gates, lengths):
+                    bounds += [gate, gate + length]
+                bounds.append(end)
+                nets = [turns[0][0]] + [turn[1] for turn in turns]
+                for index, net in enumerate(nets):
+                    x0, x1 = bounds[2 * index], bounds[2 * index + 1]
+                    outer = index in (0, len(nets) - 1)
+                    contact = None
+                    if outer or net not in self.plain:
+                        contact = self.int(f"c_{name}_{index}")
+                        self.add(contact - half >= x0 + (r.cnt_act if index == 0 else r.cnt_gate),
+                                 contact + half <= x1 - (r.cnt_act if index == len(nets) - 1 else r.cnt_gate))
+                        if outer:
+                            self.add(x1 - x0 >= r.end_region)
+                        self.shape("Cont", net, (contact - half, cy - half, contact + half, cy + half),
+                                   zone=(band_of_row(row_index),) * 2)
+                    else:
+                        self.add(x1 - x0 >= r.plain_region)
+                    self.regions.append(Region(net, row_index, chain_index, index, x0, x1, contact, cy,
+                                               self.row_kind[row_index]))
+                self.add(start >= r.act_edge, end <= frame.width - r.act_edge)
+                if previous_end is not None:
+                    self.add(start >= previous_end + r.act_space)
+                previous_end = end
+                activ = self.shape("Activ", "", (start, y, end, y + width), zone=(band_of_row(row_index),) * 2)
+                self.chains.append(dict(row=row_index, index=chain_index, devices=chain, start=start, end=end,
+                                        y=y, width=width, activ=activ))
+
+    def _poly(self):
+        """Each column is one straight GatPoly line; its poly contacts sit in channels on its centre line."""
+        r = self.rules
+        frame = self.frame
+        pad = r.poly_pad // 2
+        half = r.cnt // 2
+        clearance = r.pad_clearance
+        for column in self.columns:
+            low_row, high_row = column.rows[0], column.rows[-1]
+            column.low = self.int(f"col_low_{column.index}")
+            column.high = self.int(f"col_high_{column.index}")
+            ends_low = [(self.true(), self.row_y[low_row] - r.gate_ext)]
+            ends_high = [(self.true(), self.row_top[high_row] + r.gate_ext)]
+            for channel in range(low_row, high_row + 2):
+                present = self.bool(f"pad_{column.index}_{channel}")
+                y = self.int(f"pad_y_{column.index}_{channel}")
+                self.add(z3.Implies(present, z3.And(y >= self.channel_floor(channel) + clearance,
+                                                    y <= self.channel_ceiling(channel) - clearance)))
+                # the pad may sit off the line's centre as long as it still covers the whole line
+                x = self.int(f"pad_x_{column.index}_{channel}")
+                self.add(x - pad <= column.x, x + pad >= column.x + column.length,
+                         x - pad >= r.poly_edge, x + pad <= frame.width - r.poly_edge)
+                column.pads[channel] = (present, y, x)
+                ends_low.append((present, y - pad))
+                ends_high.append((present, y + pad))
+                zone = channel_zone(channel)
+                self.shape("GatPoly", column.net, (x - pad, y - pad, x + pad, y + pad), present, zone,
+                           group=f"column {column.index}")
+                contact = self.shape("Cont", column.net, (x - half, y - half, x + half, y + half), present, zone)
+                for chain in self.chains:
+                    if _zones_meet(zone, chain["activ"].zone):
+                        self.add(z3.Implies(present, apart(contact.box, chain["activ"].box, r.cnt_poly_act)))
+            self.add(self.any(present for present, _, _ in column.pads.values()))
+            self.least_of(column.low, ends_low)
+            self.greatest_of(column.high, ends_high)
+            self.add(column.low >= frame.guard + r.gate_act, column.high <= frame.height - frame.guard - r.gate_act)
+            column.shape = self.shape("GatPoly", column.net, (column.x, column.low, column.x + column.length,
+                                                              column.high),
+                                      zone=(band_of_row(low_row) - 2, band_of_row(high_row) + 2),
+                                      group=f"column {column.index}")
+
+        # a column crosses diffusion only as a gate, and keeps Gat.d from every other chain
+        for column in self.columns:
+            gate_chains = {(self.floorplan.row_of(name), _chain_index(self.floorplan, name)) for name in column.gates}
+            for chain in self.chains:
+                if (chain["row"], chain["index"]) in gate_chains:
+                    continue
+                if not _zones_meet(column.shape.zone, chain["activ"].zone):
+                    continue
+                self.add(apart(column.shape.box, chain["activ"].box, r.gate_act))
+
+    def _hardening(self):
+        spacing = self.frame.spacing
+        need = {}
+        for a in range(self.rows):
+            need[(a, a)] = z3.IntVal(spacing, self.context)
+            for b in range(a + 1, self.rows):
+                value = self.int(f"need_{a}_{b}")
+                self.add(value >= 0)
+                dy = self.row_y[b] - self.row_top[a]
+                steps = [least_distance(spacing, t) for t in range(spacing)]
+                for t in range(spacing):
+                    if t == spacing - 1 or steps[t] != steps[t + 1]:
+                        self.add(z3.Implies(dy <= t, value >= steps[t]))
+                need[(a, b)] = need[(b, a)] = value
+        self.pair_regions = []
+        for (first, first_kind), (second, second_kind) in self.sensitive:
+            ones = [region for region in self.regions if region.net == first and first_kind in ("any", region.kind)]
+            others = [region for region in self.regions
+                      if region.net == second and second_kind in ("any", region.kind)]
+            for one in ones:
+                for other in others:
+                    if one is other:
+                        continue
+                    gap = need[(one.row, other.row)]
+                    self.add(z3.Implies(gap > 0, z3.Or(other.x0 >= one.x1 + gap, one.x0 >= other.x1 + gap)))
+            self.pair_regions.append(((first, first_kind), (second, second_kind), ones, others))
+
+    # shapes near the slice outline keep half their layer's space from it, so that neighbours abut cleanly
+    def edges(self, margins):
+        frame = self.frame
+        for shape in self.shapes:
+            if shape.layer not in margins or not shape.drawn:
+                continue
+            margin = margins[shape.layer]
+            x0, y0, x1, y1 = shape.box
+            terms = []
+            if not _is_value(x0, 0):
+                terms.append(x0 >= margin)
+            if not _is_value(x1, frame.width):
+                terms.append(x1 <= frame.width - margin)
+            if not _is_value(y0, 0):
+                terms.append(y0 >= margin)
+            if not _is_value(y1, frame.height):
+                terms.append(y1 <= frame.height - margin)
+            if terms:
+                self.add(z3.Implies(shape.present, z3.And(terms)) if shape.present is not None else z3.And(terms))
+
+    # spacing of every pair of shapes on one layer, once all shapes are in
+    def spacing(self, rules_by_layer):
+        by_layer = {}
+        for shape in self.shapes:
+            if shape.layer in rules_by_layer:
+                by_layer.setdefault(shape.layer, []).append(shape)
+        for layer, shapes in by_layer.items():
+            space = rules_by_layer[layer]
+            for index, first in enumerate(shapes):
+                for second in shapes[index + 1:]:
+                    if first.key() == second.key() or (first.key(), second.key()) in self.touching:
+                        continue
+                    if not _zones_meet(first.zone, second.zone):
+                        continue
+                    distance = space(first, second) if callable(space) else space
+                    condition = self.all(shape.present for shape in (first, second) if shape.present is not None)
+                    self.add(z3.Implies(condition, apart(first.box, second.box, distance)))
+
+    # solving
+    def check(self):
+        started = time.monotonic()
+        try:
+            result = self.solver.check()
+        except z3.Z3Exception as error:
+            raise PlaceError(f"{self.cell.name}: z3 failed ({error})") from None
+        self.seconds = time.monotonic() - started
+        self.rlimit_used = _statistic(self.solver.statistics(), "rlimit count")
+        if result == z3.unknown:
+            reason = self.solver.reason_unknown()
+            raise PlaceError(f"{self.cell.name}: z3 gave unknown ({reason}) at {self.size_text()} after rlimit "
+                             f"count {self.rlimit_used}; the limit is {self.rlimit}")
+        return result == z3.sat
+
+    def size_text(self):
+        grid = self.rules.grid
+        return f"{self.frame.width * grid:.3f} by {self.frame.height * grid:.3f} um"
+
+    def value(self, model, expr):
+        if isinstance(expr, int):
+            return expr
+        return model.eval(expr, model_completion=True).as_long()
+
+    def truth(self, model, expr):
+        if expr is None:
+            return True
+        return z3.is_true(model.eval(expr, model_completion=True))
+
+    def placed_values(self, model):
+        """Rows and gate positions of a solution, to fix them in a later stage."""
+        return dict(rows=[self.value(model, y) for y in self.row_y],
+                    columns=[self.value(model, column.x) for column in self.columns],
+                    chains=[(self.value(model, chain["start"]), self.value(model, chain["end"]))
+                            for chain in self.chains])
+
+    def fix(self, values):
+        self.add(*[y == value for y, value in zip(self.row_y, values["rows"])])
+        self.add(*[column.x == value for column, value in zip(self.columns, values["columns"])])
+        for chain, (start, end) in zip(self.chains, values["chains"]):
+            self.add(chain["start"] == start, chain["end"] == end)
+
+    def pair_report(self, model):
+        """Least edge distance of every sensitive pair, measured on the solved regions."""
+        report = []
+        for (first, first_kind), (second, second_kind), ones, others in self.pair_regions:
+            least = None
+            for one in ones:
+                for other in others:
+                    if one is other:
+                        continue
+                    distance = edge_distance(self._region_box(model, one), self._region_box(model, other))
+                    least = distance if least is None else min(least, distance)
+            if least is not None:
+                report.append(dict(a=first, a_kind=first_kind, b=second, b_kind=second_kind,
+                                   distance=round(least, 3)))
+        return report
+
+    def _region_box(self, model, region):
+        chain = next(chain for chain in self.chains
+                     if chain["row"] == region.row and chain["index"] == region.chain)
+        y = self.value(model, self.row_y[region.row])
+        return (self.value(model, region.x0), y, self.value(model, region.x1), y + chain["width"])
+
+
+def apart(first, second, space):
+    """Two boxes keep space between them in x or in y."""
+    ax0, ay0, ax1, ay1 = first
+    bx0, by0, bx1, by1 = second
+    return z3.Or(bx0 >= ax1 + space, ax0 >= bx1 + space, by0 >= ay1 + space, ay0 >= by1 + space)
+
+
+def _is_value(expr, value):
+    if isinstance(expr, int):
+        return expr == value
+    simple = z3.simplify(expr)
+    return z3.is_int_value(simple) and simple.as_long() == value
+
+
+def _zones_meet(first, second):
+    if first is None or second is None:
+        return True
+    return first[0] <= second[1] + 1 and second[0] <= first[1] + 1
+
+
+def _chain_index(floorplan, name):
+    for row in floorplan.rows:
+        for index, chain in enumerate(row.chains):
+            if name in chain:
+                return index
+    raise KeyError(name)

@@ -1,0 +1,163 @@
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from gusset import draw
+from gusset.draw import DrawError, _contacts_along
+from gusset.template import Template, TemplateError
+
+TAPS = tuple(draw.TAP_VARIANTS)
+GRID_NM = 5
+
+
+def nm(um):
+    return round(um * 1000)
+
+
+def steps(centres):
+    return [after - before for before, after in zip(centres, centres[1:])]
+
+
+def with_value(template, key, value):
+    entries = dict(template._entries)
+    entries[key] = dataclasses.replace(entries[key], value=value)
+    return Template(template.path, entries)
+
+
+def read_tap(kit, rules, template, name, directory):
+    """Frame, Cont boxes and Activ boxes of a drawn tap, in nm."""
+    path = draw.draw_tap(kit, rules, template, name, directory / f"{name}.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    assert layout.dbu == pytest.approx(0.001)
+    cell = layout.top_cell()
+
+    def boxes(layer, purpose="drawing"):
+        index = layout.find_layer(*kit.layer(layer, purpose))
+        assert index is not None, f"{name}: no {layer} {purpose} shapes"
+        return [shape.box for shape in cell.shapes(index).each()]
+
+    (frame,) = boxes("prBoundary", "boundary")
+    return frame, boxes("Cont"), boxes("Activ")
+
+
+@pytest.fixture
+def limits(rules, template):
+    least = (rules.cnt + rules.cnt_space) * GRID_NM
+    return least, nm(template.um("guard_ring_contact_pitch")), nm(template.um("guard_ring_end_contact"))
+
+
+def check_spread(gaps, least, pitch):
+    assert gaps, "no step to check"
+    assert max(gaps) <= pitch
+    assert min(gaps) >= least
+    assert max(gaps) - min(gaps) <= GRID_NM
+
+
+# horizontal bars along the slice edges
+
+@pytest.mark.parametrize("name", TAPS)
+def test_edge_bars(kit, rules, template, limits, tmp_path, name):
+    least, pitch, end = limits
+    frame, contacts, _ = read_tap(kit, rules, template, name, tmp_path)
+    guard = nm(template.um("guard_ring_width"))
+    centres = [box.center() for box in contacts]
+    assert all(point.x % GRID_NM == 0 and point.y % GRID_NM == 0 for point in centres)
+
+    bars = [sorted(point.x for point in centres if point.y < frame.bottom + guard)]
+    if name == "gus_tap_row":
+        bars.append(sorted(point.x for point in centres if point.y > frame.top - guard))
+    for bar in bars:
+        assert len(bar) >= 2
+        for distance in (bar[0] - frame.left, frame.right - bar[-1]):
+            assert least / 2 <= distance <= end
+        check_spread(steps(bar), least, pitch)
+
+        # a copy abutted on the right
+        join = frame.width() - bar[-1] + bar[0]
+        assert least <= join <= pitch
+        assert join == 2 * end
+
+
+def test_column_tap_steps(kit, rules, template, tmp_path):
+    frame, contacts, _ = read_tap(kit, rules, template, "gus_tap_column", tmp_path)
+    bar = sorted(box.center().x for box in contacts)
+    assert frame.width() == 5280
+    assert len(bar) == 11
+    gaps = steps(bar)
+    assert sorted(set(gaps)) == [475, 480]
+    assert gaps.count(475) == 4
+
+
+def test_row_tap_vertical_bars(kit, rules, template, limits, tmp_path):
+    least, pitch, _ = limits
+    _, contacts, actives = read_tap(kit, rules, template, "gus_tap_row", tmp_path)
+    vertical = [box for box in actives if box.height() > box.width()]
+    assert len(vertical) == 2
+    for bar in vertical:
+        inside = sorted(box.center().y for box in contacts if bar.contains(box.center()))
+        assert inside, f"no contact on the bar {bar}"
+        check_spread(steps([bar.bottom] + inside + [bar.top]), least, pitch)
+
+
+# spreading helper, in grid steps
+
+def test_spread_example():
+    centres = _contacts_along("gus_tap_row", 324, 100, 50, 68, 0.005)
+    assert centres[0] == 50 and centres[-1] == 274
+    assert sorted(set(steps(centres))) == [74, 75]
+
+
+def test_count_just_past_pitch():
+    at_limit = _contacts_along("bar", 1100, 100, 50, 68, 0.005)
+    assert len(steps(at_limit)) == 10
+    assert set(steps(at_limit)) == {100}
+
+    past = _contacts_along("bar", 1101, 100, 50, 68, 0.005)
+    assert len(steps(past)) == 11
+    assert max(steps(past)) <= 100
+    assert past[-1] == 1051
+
+
+def test_no_count_fits():
+    with pytest.raises(DrawError, match=r"gus_tap_column: .*5\.280 um"):
+        _contacts_along("gus_tap_column", 1056, 60, 50, 68, 0.005)
+
+    # one step is over the pitch and two are under Cnt.b
+    with pytest.raises(DrawError, match=r"gus_tap_row: .*1\.040 um"):
+        _contacts_along("gus_tap_row", 208, 100, 50, 68, 0.005)
+
+
+def test_pitch_and_least_in_both_orders():
+    assert len(_contacts_along("bar", 1056, 100, 50, 68, 0.005)) == 11
+    with pytest.raises(DrawError):
+        _contacts_along("bar", 1056, 68, 50, 100, 0.005)
+
+
+# template values that break the join, and missing or garbled input
+
+@pytest.mark.parametrize("end", [0.165, 0.255])
+def test_end_contact_past_join_limits(kit, rules, template, tmp_path, end):
+    changed = with_value(template, "guard_ring_end_contact", end)
+    with pytest.raises(DrawError, match="gus_tap_column: .*across a join"):
+        draw.draw_tap(kit, rules, changed, "gus_tap_column", tmp_path / "tap.gds")
+    assert not (tmp_path / "tap.gds").exists()
+
+
+def test_end_contact_at_join_limits(kit, rules, template, tmp_path):
+    for end in (0.17, 0.25):
+        changed = with_value(template, "guard_ring_end_contact", end)
+        draw.draw_tap(kit, rules, changed, "gus_tap_column", tmp_path / "tap.gds")
+
+
+def test_missing_end_contact(kit, rules, template, tmp_path):
+    entries = dict(template._entries)
+    del entries["guard_ring_end_contact"]
+    with pytest.raises(TemplateError, match="guard_ring_end_contact"):
+        draw.draw_tap(kit, rules, Template(template.path, entries), "gus_tap_column", tmp_path / "tap.gds")
+
+
+def test_unknown_tap(kit, rules, template, tmp_path):
+    with pytest.raises(DrawError, match="gus_tap_colum: not a tap slice"):
+        draw.draw_tap(kit, rules, template, "gus_tap_colum", tmp_path / "tap.gds")
