@@ -56,14 +56,12 @@ class ChannelModel:
         self.line_nets = sorted(gate_nets & wordline_names)
         self.spine_nets = sorted(net for net in gate_nets
                                  if all(f"{net}{index}" in wordline_names for index in range(4)))
-        for net in self.bitline_nets:
-            if net in gate_nets:
-                raise PlaceError(f"{self.cell.name}: bitline {net} drives a gate, which the channel model "
-                                 "does not join")
-        for net in self.line_nets + self.spine_nets:
-            if net in contact_nets:
-                raise PlaceError(f"{self.cell.name}: wordline {net} has a diffusion contact, which the channel "
-                                 "model does not join")
+        for net in sorted(gate_nets & bitline_names):
+            raise PlaceError(f"{self.cell.name}: bitline {net} drives a gate, which the channel model does not join")
+        spines = {net for net in contact_nets if all(f"{net}{index}" in wordline_names for index in range(4))}
+        for net in sorted(contact_nets & wordline_names | spines):
+            raise PlaceError(f"{self.cell.name}: wordline {net} has a diffusion contact, which the channel model "
+                             "does not join")
         for net in SUPPLIES:
             if net in gate_nets:
                 raise PlaceError(f"{self.cell.name}: {net} drives a gate, which the channel model does not join")
@@ -465,6 +463,11 @@ def solution(placement, channels):
     for region in placement.regions:
         if region.contact is not None and region.net in STORAGE:
             labels.append(dict(net=region.net, x=value(region.contact), y=value(region.cy)))
+    segments = {}
+    for (net, channel_index, tag), (present, y, left, right) in channels.segments.items():
+        if placement.truth(model, present):
+            segments[f"{net} {channel_index} {tag}"] = dict(net=net, channel=channel_index, y=value(y),
+                                                           left=value(left), right=value(right))
     return dict(
         cell=placement.cell.name, grid_um=placement.rules.grid, width=placement.frame.width,
         height=placement.frame.height, nwell=placement.frame.nwell, psd=placement.frame.psd,
@@ -473,4 +476,44 @@ def solution(placement, channels):
         tops=[value(top) for top in placement.row_top],
         bitlines={net: value(track) for net, track in channels.track.items()},
         wordlines={net: value(y) for net, y in channels.line_y.items()},
-        shapes=shapes, labels=labels, pairs=placement.pair_report(model))
+        shapes=shapes, labels=labels, segments=segments, pairs=placement.pair_report(model))
+
+
+def two_stage(cell, template, rules, floorplan, pitch=None, height=None, tracks=None, wordlines=None,
+              rlimit=None):
+    """Placement alone with its rows packed low, then the channels on that fixed placement.
+
+    This is the fallback for a slice whose joint model is too slow. An unsat of the placement alone is
+    still a proof, because dropping the channels can only turn unsat into sat, but a second stage that
+    cannot route says nothing about the size: another placement of the same floorplan may route.
+    """
+    from .place import RLIMIT, MatrixPlacement
+    limit = RLIMIT if rlimit is None else rlimit
+    first = MatrixPlacement(cell, template, rules, floorplan, pitch, height, rlimit=limit).build()
+    first.spacing({"GatPoly": rules.gate_space})
+    if not first.check():
+        return "floorplan unsat (proved)", None
+
+    # least total row height, by bisection on the sum of the rows' y
+    total = sum(first.row_y)
+    high = first.value(first.solver.model(), total)
+    low = sum(first.frame.bands[kind][0] for kind in first.row_kind) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        first.solver.push()
+        first.add(total <= middle)
+        if first.check():
+            high = first.value(first.solver.model(), total)
+        else:
+            low = middle
+        first.solver.pop()
+    first.add(total <= high)
+    if not first.check():
+        raise PlaceError(f"{cell.name}: the packed placement at {first.size_text()} no longer solves")
+    placed = first.placed_values(first.solver.model())
+
+    placement, channels = joint_model(cell, template, rules, floorplan, pitch, height, tracks, wordlines, limit,
+                                      placed=placed)
+    if placement.check():
+        return "routed", solution(placement, channels)
+    return "not proved", placed

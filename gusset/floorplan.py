@@ -200,7 +200,7 @@ class _Reader:
         for index, column in enumerate(plan.columns):
             for name in column.gates:
                 group[name] = f"column[{index}]"
-        before = {node: set() for node in set(group.values())}
+        before = {node: set() for node in dict.fromkeys(group.values())}
         for row in plan.rows:
             ordered = [name for chain in row.chains for name in chain]
             for left, right in zip(ordered, ordered[1:]):

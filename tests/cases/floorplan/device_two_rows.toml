@@ -1,5 +1,5 @@
 [[row]]
-devices = ["MN0", "MN1"]
+chains = [["MA3", "MN3", "MN0", "MA0"]]
 
 [[row]]
-devices = ["MN2", "MN1"]
+chains = [["MR2", "MR3"], ["MN0"]]

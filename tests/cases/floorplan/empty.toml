@@ -1,1 +1,1 @@
-# no rows, so the placer is free
+# no rows at all

@@ -1,2 +1,2 @@
 [[row]]
-devices = ["MN0"]  # ÿþ
+chains = [["MA3", "MN3"]]  # ÿþ

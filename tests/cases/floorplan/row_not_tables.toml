@@ -1,1 +1,1 @@
-row = ["MN0", "MN1"]
+row = [["MA3", "MN3"]]

@@ -1,2 +1,2 @@
 [row]
-devices = ["MN0"]
+chains = [["MA3", "MN3"]]

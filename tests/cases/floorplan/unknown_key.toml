@@ -1,4 +1,4 @@
 spacing = 0.2
 
 [[row]]
-devices = ["MN0"]
+chains = [["MA3", "MN3"]]

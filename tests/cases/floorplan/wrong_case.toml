@@ -1,2 +1,2 @@
 [[row]]
-devices = ["mn0"]
+chains = [["MA3", "mn3"]]

@@ -1,2 +1,2 @@
 [[row]
-devices = ["MN0"
+chains = [["MN0"

@@ -1,2 +1,2 @@
 [[row]]
-devices = ["MN0", "MN9"]
+chains = [["MN9"]]

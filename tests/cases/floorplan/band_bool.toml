@@ -1,3 +1,0 @@
-[[row]]
-devices = ["MN0"]
-band = [true, 1.20]

@@ -1,3 +1,0 @@
-[[row]]
-devices = ["MN0"]
-band = [0.60, inf]

@@ -1,3 +1,0 @@
-[[row]]
-devices = ["MN0"]
-band = [0.6025, 1.20]

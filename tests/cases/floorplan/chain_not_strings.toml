@@ -1,0 +1,2 @@
+[[row]]
+chains = [["MA3", "MN3"], ["MN0", 0]]

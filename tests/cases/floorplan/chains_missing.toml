@@ -1,0 +1,4 @@
+[[row]]
+chains = [["MA3", "MN3"]]
+
+[[row]]

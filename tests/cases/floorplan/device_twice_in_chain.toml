@@ -1,0 +1,2 @@
+[[row]]
+chains = [["MN3", "MA3", "MN3"]]

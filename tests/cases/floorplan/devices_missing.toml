@@ -1,5 +1,0 @@
-[[row]]
-devices = ["MN0"]
-
-[[row]]
-order = ["MN1", "MN2"]

@@ -1,2 +1,0 @@
-[[row]]
-devices = "MN0"

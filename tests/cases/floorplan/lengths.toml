@@ -1,0 +1,8 @@
+[[row]]
+chains = [["MN0"]]
+
+[[row]]
+chains = [["MP0", "MP1"]]
+
+[[column]]
+gates = ["MN0", "MP1"]

@@ -1,0 +1,2 @@
+[[row]]
+chains = [["MN0", "MP0"]]

@@ -1,0 +1,5 @@
+[[row]]
+chains = [["MA3", "MN3"]]
+
+[[row]]
+chains = [["MP0"], ["MN0"]]

@@ -1,0 +1,5 @@
+[[row]]
+chains = [["MA3", "MN3", "MN0", "MA0"], ["MA1", "MN1", "MN2", "MA2"]]
+
+[[row]]
+chains = [["MP1", "MP2"], ["MP3", "MP0"]]

@@ -1,3 +1,0 @@
-[[row]]
-devices = ["MN0", "MN1"]
-order = ["MN0", "MN1", "MN0"]

@@ -1,3 +1,0 @@
-[[row]]
-devices = ["MN0", "MN1"]
-waive = ["Act.b"]

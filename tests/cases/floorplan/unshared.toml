@@ -1,0 +1,2 @@
+[[row]]
+chains = [["MA0", "MR0", "MA1"]]

@@ -1,0 +1,2 @@
+[[row]]
+chains = [["MA1", "MR0", "MA0"]]
