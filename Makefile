@@ -19,10 +19,11 @@ $(VENV): requirements.txt pyproject.toml
 
 # Every slice is tried before the target fails, so one broken slice does not hide the state of the others.
 slices: $(VENV)
-	@failed=""; \
+	@start=$$(date +%s); failed=""; \
 	for cell in $(SLICES); do \
 	  $(GUSSET) build $$cell --template $(TEMPLATE) || failed="$$failed $$cell"; \
 	done; \
+	echo "slices: $$(( $$(date +%s) - start )) s"; \
 	if [ -n "$$failed" ]; then echo "slices not built:$$failed"; exit 1; fi
 
 # the bit cell's placement and channels at the template's size, without drawing the views; unsat or unknown fails
@@ -34,11 +35,13 @@ views: slices
 	@for lef in build/lef/*.lef; do cp $$lef lef/; done
 
 test: $(VENV)
-	$(PYTHON) -m pytest -q -rP tests
+	@start=$$(date +%s); $(PYTHON) -m pytest -q -rP tests; status=$$?; \
+	echo "test: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The sign-off takes the slices as built, and reports a slice without a layout against its pending rows.
 signoff: $(VENV)
-	signoff run signoff/slices.toml
+	@start=$$(date +%s); signoff run signoff/slices.toml; status=$$?; \
+	echo "signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found so far in the gusset design. The O, L and B rows come from the first design review, which looked at ordinary operation, at limits and mode changes, and at the CI budget. The R rows are six further cases from a second reading of the design, in which nothing was simulated. The G rows come from the review of the two-stage generator (a z3 placement stage and a CP-SAT routing stage), with G6 from a routing experiment after that review and G7 from reading the routing stage's trees while looking for a floorplan that routes. Each row gives the case, its severity, the fix the design now carries (or the reason it has none) and the test or sign-off run that covers it. A row stays after its fix lands, so that the last column always names the check that would fail if the case came back. Where the covering part is not built yet, the cell says so and gives its key in ``signoff/pending``, which CI prints on every run.
+This table holds every failing case found so far in the gusset design. The O, L and B rows come from the first design review, which looked at ordinary operation, at limits and mode changes, and at the CI budget. The R rows are six further cases from a second reading of the design, in which nothing was simulated. The G rows come from the review of the two-stage generator (a z3 placement stage and a CP-SAT routing stage), with G6 from a routing experiment after that review and G7 from reading the routing stage's trees while looking for a floorplan that routes. That routing stage is retired, and its rows now name what holds the case in the gate-matrix generator. The H rows come from the review of the gate-matrix style, with H6 found by reading the sign-off command's help and H7 by a schematic probe, and the J rows from the review of the read path and the CPL margin. Each row gives the case, its severity, the fix the design now carries (or the reason it has none) and the test or sign-off run that covers it. A row stays after its fix lands, so that the last column always names the check that would fail if the case came back. Where the covering part is not built yet, the cell says so and gives its key in ``signoff/pending``, which CI prints on every run.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - With WE low the write bitlines still carried WD. A strike on a wordline-driver node, its CPL AND or WE pulses one WWL[r][j], and all eight bits of that word take WD.
      - high
      - WBL and WBL_B are parked high whenever no write is under way. The bit cell's access devices are sized so that a WWL pulse on parked bitlines cannot pull a low node past the trip point. The bitline drive and the wordline enable come from two separate write-enable flip-flops placed apart (see R3).
-     - Spec row of ``gus_bit1r1w`` in ``signoff/slices.toml`` with ``benches/bit_parked.sp``. It holds WBL = WBL_B = VDD, pulses WWL high for 5 ns and checks that each stored value survives, at tt, ss and ff, at -40 C and 125 C. ``benches/run_parked.py`` repeats it at sf and fs. Both pass on the schematic; the rows on the extracted cell wait for the layout (``slices:spec:bit_parked_*``). Words corrupted per strike come with the release 3 strike list (``brief:release3:strike_list``).
+     - Spec row of ``gus_bit1r1w`` in ``signoff/slices.toml`` with ``benches/bit_parked.sp``. It holds WBL = WBL_B = VDD, pulses WWL high for 5 ns and checks that each stored value survives, at tt, ss and ff, at -40 C and 125 C. ``benches/run_parked.py`` repeats it at sf and fs. They pass on the extracted cell in ``signoff run signoff/slices.toml`` (both hold values 1.08 V and both low values 0.276 V at the rows' worst point), and ``benches/run_parked.py`` passes on the schematic. Words corrupted per strike come with the release 3 strike list (``brief:release3:strike_list``).
    * - L2
      - At ff and -40 C the write pulse ends on the same clock edge that launches the next WA and WD. The old word can take the new data, or a word can be written in a cycle with we low.
      - high
@@ -51,7 +51,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - Guard-bar contacts are drawn at 0.34 um, so one missing contact leaves a 0.68 um gap that the first rule still accepted. A missing end contact changes no distance between neighbours at all.
      - medium-high
      - The template bounds the centre distance of neighbouring contacts on a bar (``guard_ring_contact_pitch``) below twice the drawn pitch, and the distance from each bar end to the centre of its last contact (``guard_ring_end_contact``), so any single missing contact breaks a limit.
-     - The independent checker and its two fault patches, one dropping an inner contact and one dropping the last contact of a bar. Not built yet (``brief:check:hardening``, ``brief:fault:guard_contact_inner``, ``brief:fault:guard_contact_end``).
+     - ``tests/test_guard.py`` measures the drawn contacts of every tap slice: steps of 0.475 and 0.480 um on a 5.28 um bar, end contacts 0.25 um from the edges, and 0.50 um across an abutment. The independent checker and its two fault patches, one dropping an inner contact and one dropping the last contact of a bar, are not built yet (``brief:check:hardening``, ``brief:fault:guard_contact_inner``, ``brief:fault:guard_contact_end``).
    * - L4
      - A read of the word being written in the same cycle had no timing arc. The bit cell's Liberty had no path from WWL or WBL to the read bitlines, so ``write_timing_model`` could build no WE-to-RD arc.
      - medium
@@ -106,7 +106,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - In the DICE, one strike that raises a low node at its off pMOS drain and lowers the next, high node at its off nMOS drain can flip the cell (for example X0 and X1 when the cell holds 0 1 0 1). The order X0 X1 X2 X3 places these opposite-valued neighbours side by side, while the plan counted only X0/X2 and X1/X3.
      - high
      - The case holds: at tt the pMOS drain of Xi with the nMOS drain of X(i+1) flips the cell with 3.3 to 3.7 fC, less than X0/X2 or X1/X3 need (``doc/dice_pairs.rst``). The placer's sensitive pairs now include these four pairs beside X0/X2 and X1/X3. The reverse order did not flip the cell up to 100 fC and needs no spacing.
-     - ``tests/test_place.py`` (the placer's pair list, and the bit cell's pair distances worked out again from its placed coordinates). The checker's measurement (``brief:checker:case4_pairs``) and the charge study (``brief:study:case4_pairs``) are not built yet, and the bit cell is placed but not routed yet (``brief:release1:gus_bit1r1w_layout``).
+     - ``tests/test_place.py`` (the placer's pair list, and every pair of the solved bit cell at 2.0 um or more) and ``tests/test_build.py`` (two pairs measured again on the drawn GDS from its TEXT labels, against the model's figure). The checker's measurement (``brief:checker:case4_pairs``) and the charge study (``brief:study:case4_pairs``) are not built yet.
    * - R5
      - A reset in the middle of a write clears WA to word 0 while WE stays high until the next rising clock edge. Word 0 opens and can take the write data or the reset value of WD before WD parks. The race is not a clocked path, and no bench asserts reset during a write.
      - medium
@@ -116,17 +116,17 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - Nothing showed that a stray WWL pulse on parked bitlines leaves the cell unchanged. Access devices enlarged until writes pass at the slow corners can let such a pulse flip the cell at fs and 125 C, and the logic runs never apply both bitlines high.
      - high
      - The parked-bitline bench of L1 holds WWL high for 5 ns, a full low half of the 10 ns clock, and the access devices are sized against it.
-     - The parked-bitline spec rows and ``benches/run_parked.py`` of L1. On the schematic every row holds at tt, ss and ff (``signoff sim signoff/slices.toml bit_parked --schematic``) and the runner holds at sf and fs (``benches/run_parked.py --schematic``); on the extracted cell they wait for the layout (``slices:spec:bit_parked_*``).
+     - The parked-bitline spec rows and ``benches/run_parked.py`` of L1. On the schematic every row holds at tt, ss and ff (``signoff sim signoff/slices.toml bit_parked --schematic``) and the runner holds at sf and fs (``benches/run_parked.py --schematic``); on the extracted cell every row holds in ``signoff run signoff/slices.toml``.
    * - G1
      - The ``pitch_too_small`` patch sets a pitch of 5.275 um. A build that searched a list of sizes would never solve 5.275 um, or would take its unsat as a cue to try the next size, and exit 0, so the fault would not be caught. Counting a router give-up as "too small" would also pass off a hit limit as a proof.
      - high
      - ``gusset build`` solves exactly the template's size and fails on unsat, unknown or a hit limit. The size search is a separate command (``gusset place CELL --search``) that labels each size. The fault's command places the bit cell and must print "rows unsat".
-     - The ``pitch_too_small`` fault in ``signoff/slices.toml``, and ``tests/test_place.py`` (a build at a pitch whose rows are unsat fails, and a tiny rlimit fails). ``tests/test_route.py`` makes the router give up on the inverter (one iteration, no legalising pass, no window) and expects a failure that names the cell and the nets, and ``tests/test_window.py`` expects the same for an INFEASIBLE window and for a tiny deterministic limit.
+     - The ``pitch_too_small`` fault in ``signoff/slices.toml``, and ``tests/test_place.py`` (a build at a pitch where the joint model is unsat fails and leaves no GDS, and a tiny rlimit fails). ``tests/test_channel.py`` holds that a tiny rlimit in the joint model fails with the cell, size and count, and that unknown stops the size search instead of labelling a size.
    * - G2
      - A guard bar's last contact 0.15 um from the bar end puts the contacts of two abutted slices 0.30 um apart, 0.14 um of gap against Cnt.b = 0.18 um, in every abutment of the array.
      - medium
      - A bar that continues into a neighbour keeps its edge contact between 0.17 and 0.25 um from the slice edge. The tap slices draw it at 0.25 um.
-     - Abutment DRC of the array and a checker test of the edge distance. Not built yet (``brief:release1:rf16x8``, ``brief:check:hardening``).
+     - ``tests/test_guard.py`` (each tap slice's edge contacts between 0.17 and 0.25 um, and two abutted copies 0.50 um apart) and a 3 by 2 tile of the bit cell through the kit's DRC decks, run outside CI (README). The array's DRC and the checker's test are not built yet (``brief:release1:rf16x8``, ``brief:check:hardening``).
    * - G3
      - The kit's LVS extracts one ntap1 or ptap1 for each connected tie region. The 32 bars of a row merge into one region whose perimeter is short of 32 schematic taps in parallel, so every slice passes alone and the array fails.
      - high
@@ -140,15 +140,75 @@ This table holds every failing case found so far in the gusset design. The O, L 
    * - G5
      - RWL is fixed on Metal3, and the shortest tree from a read gate is a stacked via whose Metal2 island is 0.058 um2 against Mn.d = 0.144 um2. No second net is involved, so no conflict between nets removes it, and DRC fails after a solved route.
      - medium
-     - Each candidate tree is checked alone, with its final pads, for minimum area, same-net spacing and via end enclosure before the selection sees it.
-     - ``tests/test_route.py`` builds a lone Via1 and Via2 stack on a contact and expects ``check_tree`` to refuse it for Metal2 and Metal3 area, and checks that the routed inverter's trees are accepted. The bit cell's drc waits for its layout (``slices:drc:gus_bit1r1w``).
+     - The routing stage checked every candidate tree alone for area, spacing and via end caps. The channel model that replaced it draws every Metal2 piece and Metal3 join at least Mn.d / Mn.a long and every Metal1 pad that stands alone at least M1.d in area, so a lone stack always meets the area rules.
+     - The bit cell's drc in ``signoff run signoff/slices.toml``, which passes. Its read gates reach RWL through Metal2 jumpers of that length.
    * - G6
      - At 5.28 by 5.04 um a negotiated-congestion router left 25 to 39 conflicted nodes on four placements, and CP-SAT choosing among its candidate trees never found a legal set. With the supply and bitline contacts taken as joined, the router finished.
      - high
      - Pin access of the fixed nets is part of the placement: every bitline contact sits under its Metal2 track, every VSS contact in the row next to the VSS rail and every VDD contact in the row next to the VDD rail, with a clear strap to the rail, and two gates of one net in neighbouring rows may share one poly line. CP-SAT is to solve the router's conflicted windows exactly, and the size list runs to 7.20 by 6.30 um.
-     - ``tests/test_place.py`` checks the bit cell's bitline contacts on the template's tracks and its supply contacts in the rail rows. The routing stage adds pin access rules to placements for routing (signal contacts and poly contacts a Metal2 pitch clear of the bitline tracks, poly contacts of the rail rows away from the rail) and solves windows with CP-SAT. The routed size search (``gusset place gus_bit1r1w --search``) labels every size, and none of the plan's list routes yet (README), so the bit cell's drc and lvs still wait (``brief:release1:gus_bit1r1w_layout``).
+     - The general router and its windows routed no size and are retired. The gate-matrix style replaced them (H rows): placement and channel routing are one exact z3 model, with fixed routes for the supplies, bitlines and wordlines. The bit cell passes drc and lvs at 5.28 by 5.04 um in ``signoff run signoff/slices.toml``, every size of the plan's list routes in the size search (README), and ``tests/test_place.py`` checks the solved cell against the template's tracks.
    * - G7
      - The WWL spine was modelled as one virtual node with an edge to every Metal2 node of every candidate column, and nothing kept other nets off those edges. Any net could enter the node at one column and leave at another, so a tree could be open while the router counted it as routed, and the clash counts understated the congestion. No check tested that a tree joins its pins.
      - high
      - Spine edges are usable by their own net only, a tree that takes one spine column avoids the others, and ``check_tree`` refuses a tree whose edges leave any two pin groups apart.
-     - ``tests/test_window.py`` (spine edges open to their own net only) and ``tests/test_route.py`` (a tree cut to one edge is refused as open, the routed tree is not).
+     - Retired with the router. In the channel model the spine is one Metal2 line of the WWL net, and every channel net must be joined by the model's rank constraints, so lvs of the bit cell in ``signoff run signoff/slices.toml`` would fail on an open tree.
+   * - H1
+     - A placement solved first fixes the rows without knowing the channel tracks. At 5.28 by 5.04 um the read row may sit too close above the storage row for X3's segment, which must pass X0's riser and so needs a second track. A channel model on that placement is then unsat, and calling it proved would enlarge the template for a size that routes.
+     - high
+     - With a floorplan, placement and channels are one z3 model, so rows and tracks are chosen together. Only an unsat of a whole model is called proved. The two-stage fallback labels a channel that its fixed placement cannot hold "not proved".
+     - ``tests/test_channel.py``: a latch whose placement, packed low on its own, leaves its channel one track short is "not proved" in two stages and routes in the joint model at the same size, and the size search labels that size "routed". The bit cell itself routes at 5.28 by 5.04 um.
+   * - H2
+     - The pitch fault was said to build the bit cell, which reads the floorplan, while the proof must run without it. With the floorplan's chains the row needs more width than under the rules alone, so an unsat there is the floorplan's limit, not the rules'.
+     - medium
+     - The fault places the rows under the rules alone, one grid step under the rules-only least pitch. The floorplan's least pitch is reported beside it as the floorplan's own limit.
+     - The ``pitch_too_small`` fault of ``signoff/slices.toml`` and ``tests/test_place.py`` (rules only, unsat at 4.585 um and fitting at 4.59 um, side by side in fresh processes). The README gives both least pitches at every height of the list: 4.59 um under the rules alone, and 5.20 um at 5.04 um (5.15 um at the other heights) with the floorplan and its channels.
+   * - H3
+     - The plan made ss at -40 C a Liberty corner for the block's setup and hold and for the write race, but the kit's standard cells have Liberty only at typ 25 C, slow 125 C and fast -40 C. OpenSTA would fail or time the flip-flops at 125 C against a cold array.
+     - high
+     - The block is timed at the kit's three corners. The write race at ss and ff at -40 C is a transistor-level bench on the extracted array with the kit's standard-cell SPICE netlists, followed by idle cycles at other addresses, against a stated margin.
+     - Not built yet (``brief:bench:regfile_write_race``, ``brief:review:R1_ss_cold_corner``, ``brief:review:R2_idle_after_write``).
+   * - H4
+     - The nine budget lines added up to exactly 60 minutes, and sixteen separate setup and hold searches of the bit cell's fixture would take about 300 s a corner, most of the characterisation line.
+     - high
+     - The budget adds up to 50 minutes. Every constraint search of an arc runs in one ngspice process, constraint tables hold only the slews that a slice meets in the array, and the budgets are reset from the first measured slice.
+     - The README's budget table, where each issue that first runs a step records its time. Characterisation is not built yet (``brief:char:gus_bit1r1w``).
+   * - H5
+     - The template said guard contacts are drawn at 0.34 um. 5.28 um is no multiple of 0.34 um, so the end contact misses the 0.25 um limit or the gap across an abutment reaches 0.52 um. On the taps the contact step was rounded down and the remainder left at one end: gus_tap_column ended 0.28 um from its edge and two abutted column taps left 0.53 um.
+     - medium
+     - The drawing puts the end contacts 0.25 um from each slice edge and spreads the remainder over the steps, which differ by one grid step at most (eleven contacts at 0.475 and 0.480 um on 5.28 um), and refuses a bar that cannot hold both limits. The template's reason states the drawn pitch.
+     - ``tests/test_guard.py`` on every tap slice alone and abutted, and a 3 by 2 tile of the bit cell with mirrored rows through the kit's DRC decks at the template's size and at every size of the search, outside CI (README). The checker on each slice and on a tile is not built yet (``brief:check:hardening``).
+   * - H6
+     - G3 assumed that LVS extracts one tie device per merged guard bar, so the array's schematic would need one ntap1 or ptap1 per bar with computed A and P. signoff's LVS takes ntap1 and ptap1 as wires, and the kit's own deck extracted no tie device from a bit cell drawn from fixed coordinates outside the project.
+     - low
+     - The array's schematic has no tie devices. The bars are checked by drc, by the hardening checker and by the tap benches.
+     - The array's lvs. Not built yet (``brief:release1:rf16x8``).
+   * - H7
+     - The static read path fights itself. A read whose datum is opposite to the previous read on the same bitline pair pulls the bitline down against its fully-on restorer and the mux node down against the latch: 0.76 ns at tt and 1.45 ns at ss and -40 C in a schematic probe, slower than sg13g2_mux4_1 behind a keeper, against 0.32 and 0.53 ns when the pairs start high.
+     - high
+     - The read-mux slice weakens its restorers by length or precharges the read bitlines in the high half of the clock, chosen by measurement on the extracted slice. Its benches and the address sweep include the opposite-datum read.
+     - The read-mux spec rows and the address sweep. Not built yet (``brief:release1:gus_rmux4``, ``brief:study:address_sweep``).
+   * - J1
+     - A precharge in the high half starts on the edge that captures RD, so RD can flip one precharge and inverter delay after the capture, a hold race that no timing model sees because the mux slice has no clock pin. The static RWL also conducts against the precharge devices every cycle.
+     - high
+     - A precharge never overlaps a read wordline (RWL is gated to the other half), RD is held by a latch that closes at the capturing edge, and the slice gets a clock pin, a track and Liberty clock arcs.
+     - The read-mux spec rows and the block's timing. Not built yet (``brief:release1:gus_rmux4``, ``brief:release1:regfile``).
+   * - J2
+     - A write-through of the opposite datum flips the cell after its bitline has evaluated the old value, so the read stack fights a fully-on restorer and latch under either read-mux option. The 1.7 to 2.4 times figure was measured from the RWL edge, not from the launch edge.
+     - medium
+     - Both options are judged by the worst launch-edge-to-RD time over a row change, a column change and a write-through, and the 1.5 times goal is stated against sg13g2_mux4_1 driven the same way at ss.
+     - The read-mux benches and the array's WE-to-RD arc. Not built yet (``brief:release1:gus_rmux4``, ``brief:compare:rf16x8_we_rd``).
+   * - J3
+     - The read is a ratioed fight between an nMOS stack and pMOS restorers, worst at sf, where the nMOS is slow and the pMOS fast, and only tt, ss and ff are Liberty corners.
+     - high
+     - The read-mux's own bench runs at sf and fs at -40 C and 125 C and holds a DC margin: with the restorer fully on, the stack pulls its bitline below the threshold of the node it drives.
+     - Not built yet (``brief:bench:rmux4_read_sf_fs``).
+   * - J4
+     - Weakening the restorers and the mux latch by length enough to meet the goal would slow the latch's restore of the weak-high node from 194 ps to about 0.9 ns at ss and -40 C.
+     - medium
+     - Only the bitline restorers are weakened. The mux latch stays at minimum size, and RD's latch-dependent edge is measured at ss and sf at -40 C.
+     - The read-mux spec rows. Not built yet (``brief:release1:gus_rmux4``).
+   * - J5
+     - The plan said the cold-corner CPL margin comes from Wn, but the inverter threshold follows Wp/Wn, so Wn has the same weak leverage as Wp, and at sf and -40 C the faster pMOS raises the threshold by more than the unlatched margin.
+     - medium
+     - The latch's restore time and restored level are the specification at ss and sf at -40 C, and the Wp/Wn study's choice must hold the sf result.
+     - The CPL level bench at sf and the Wp/Wn study. Not built yet (``brief:bench:cpl_level_sf_fs``, ``brief:study:wp_wn``).
