@@ -1175,7 +1175,7 @@ class MatrixPlacement:
         try:
             result = self.solver.check()
         except z3.Z3Exception as error:
-            raise PlaceError(f"{self.cell.name}: z3 failed ({error})") from None
+            raise PlaceError(f"{self.cell.name}: z3 failed ({error}) at {self.size_text()}") from None
         self.seconds = time.monotonic() - started
         self.rlimit_used = _statistic(self.solver.statistics(), "rlimit count")
         if result == z3.unknown:

@@ -132,13 +132,16 @@ def test_first_placement_too_low_routes_in_the_joint_model(template, rules):
     assert routed
 
 
-def test_search_labels_that_size_routed_and_never_proved(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_labels_that_size_routed_and_never_proved(tmp_path, monkeypatch, capsys, order):
+    heights = (LATCH_LEAST_HEIGHT, round(LATCH_LEAST_HEIGHT - 0.005, 3))
     monkeypatch.setattr(cli, "SEARCH_PITCHES", (LATCH_PITCH,))
-    monkeypatch.setattr(cli, "SEARCH_HEIGHTS", (LATCH_LEAST_HEIGHT, round(LATCH_LEAST_HEIGHT - 0.005, 3)))
+    monkeypatch.setattr(cli, "SEARCH_HEIGHTS", heights[::order])
     setup = cli.Setup("latch", root=project(tmp_path, "latch"))
     rows = cli.run_search(setup, jobs=1)
     results = {(row["pitch_um"], row["height_um"]): row["result"] for row in rows}
     assert results == {(3.0, 2.8): "routed", (3.0, 2.795): "floorplan unsat (proved)"}
+    assert [row["height_um"] for row in rows] == [2.795, 2.8]
     assert "least routed size 3.00 by 2.80 um" in capsys.readouterr().out
 
 
@@ -215,3 +218,16 @@ def test_joint_model_does_not_depend_on_the_hash_seed(tmp_path):
         assert result.returncode == 0, result.stderr
         counts.append(json.loads((work / "build" / "place" / "riser.json").read_text())["rlimit_count"])
     assert counts[0] == counts[1]
+
+
+def test_z3_exception_names_the_cell_and_size(template, rules):
+    cell, plan = case("latch")
+    placement, _ = channel.joint_model(cell, template, rules, plan, LATCH_PITCH, LATCH_LEAST_HEIGHT)
+
+    class Broken:
+        def check(self):
+            raise place.z3.Z3Exception("out of memory")
+
+    placement.solver = Broken()
+    with pytest.raises(PlaceError, match=r"latch: z3 failed \(out of memory\) at 3\.000 by 2\.800 um"):
+        placement.check()
