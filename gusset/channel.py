@@ -246,7 +246,6 @@ class ChannelModel:
         frame = self.frame
         half = r.m1_width // 2
         cap = r.cnt // 2 + r.m1_end
-        pad_cap = r.cnt // 2 + r.m1_end
         exit_half = self.exit_half()
         least = _ceil_div(r.m1_area / r.grid ** 2, r.m1_width)
         self.segments = {}
@@ -265,7 +264,7 @@ class ChannelModel:
             for column in columns:
                 for channel, (present, y, x) in column.pads.items():
                     if not wordline:
-                        pins[(channel, "shared")].append((present, x, pad_cap, ("pad", column, y)))
+                        pins[(channel, "shared")].append((present, x, cap, ("pad", column, y)))
                         self.pad_links.append((net, column.index, (channel, "shared"), present))
                         continue
 
@@ -273,8 +272,8 @@ class ChannelModel:
                     shared = p.bool(f"pad_shared_{column.index}_{channel}")
                     alone = p.bool(f"pad_alone_{column.index}_{channel}")
                     p.add(present == z3.Or(shared, alone), z3.Not(z3.And(shared, alone)))
-                    pins[(channel, "shared")].append((shared, x, pad_cap, ("pad", column, y)))
-                    pins[(channel, column.index)] = [(alone, x, pad_cap, ("pad", column, y))]
+                    pins[(channel, "shared")].append((shared, x, cap, ("pad", column, y)))
+                    pins[(channel, column.index)] = [(alone, x, cap, ("pad", column, y))]
                     self.pad_links.append((net, column.index, (channel, "shared"), shared))
                     self.pad_links.append((net, column.index, (channel, column.index), alone))
             for index, region in enumerate(contacts):

@@ -119,15 +119,18 @@ class _Reader:
                 self.fail(key, f"no device {name} in {self.cell.name}{_hint(name, self.devices)}")
         return value
 
-    def row(self, index, table):
-        prefix = f"row[{index}]"
+    def entry(self, prefix, table, keys, what):
+        """The one value of a [[row]] or [[column]] table, with the key that names it."""
         for key in table:
-            if key not in ROW_KEYS:
+            if key not in keys:
                 self.fail(f"{prefix}.{key}", "unknown key")
-        if "chains" not in table:
-            self.fail(f"{prefix}.chains", "missing from the row")
-        key = f"{prefix}.chains"
-        value = table["chains"]
+        key = f"{prefix}.{keys[0]}"
+        if keys[0] not in table:
+            self.fail(key, f"missing from the {what}")
+        return key, table[keys[0]]
+
+    def row(self, index, table):
+        key, value = self.entry(f"row[{index}]", table, ROW_KEYS, "row")
         if not isinstance(value, list) or not value:
             self.fail(key, "must be a list of chains, each a list of device names")
 
@@ -161,14 +164,8 @@ class _Reader:
                 self.fail("row", f"{name} is in no chain")
 
     def column(self, index, table):
-        prefix = f"column[{index}]"
-        for key in table:
-            if key not in COLUMN_KEYS:
-                self.fail(f"{prefix}.{key}", "unknown key")
-        if "gates" not in table:
-            self.fail(f"{prefix}.gates", "missing from the column")
-        key = f"{prefix}.gates"
-        names = self.names(key, table["gates"], "device names")
+        key, value = self.entry(f"column[{index}]", table, COLUMN_KEYS, "column")
+        names = self.names(key, value, "device names")
         if len(names) < 2:
             self.fail(key, "must name at least two gates, because every gate is a column of its own anyway")
 

@@ -91,7 +91,43 @@ def _internal_nets(cell):
     return {net for net, count in counts.items() if count == 2 and net not in gates and net not in cell.ports}
 
 
-class PlacementModel:
+class Z3Model:
+    """One z3 solver on its own context, pinned to a seed and bounded by an rlimit count."""
+
+    def _start(self, rlimit):
+        self.rlimit = rlimit
+        self.context = z3.Context()
+        self.solver = z3.Solver(ctx=self.context)
+        self.solver.set("random_seed", SEED)
+        self.solver.set("rlimit", rlimit)
+        self.rlimit_used = None
+        self.seconds = None
+
+    def int(self, name):
+        return z3.Int(name, self.context)
+
+    def bool(self, name):
+        return z3.Bool(name, self.context)
+
+    def true(self):
+        return z3.BoolVal(True, self.context)
+
+    def false(self):
+        return z3.BoolVal(False, self.context)
+
+    def any(self, terms):
+        terms = list(terms)
+        return z3.Or(terms) if terms else self.false()
+
+    def all(self, terms):
+        terms = list(terms)
+        return z3.And(terms) if terms else self.true()
+
+    def add(self, *constraints):
+        self.solver.add(*constraints)
+
+
+class PlacementModel(Z3Model):
     def __init__(self, cell, template, kit=None, rules=None, pitch=None, height=None, sensitive=None,
                  rlimit=RLIMIT):
         if rules is None:
@@ -100,7 +136,6 @@ class PlacementModel:
         self.rules = rules
         self.frame = frame_for(cell.name, template, rules, pitch, height)
         self.sensitive = sensitive if sensitive is not None else default_sensitive_pairs()
-        self.rlimit = rlimit
         self.devices = list(cell.devices)
         if not self.devices:
             raise PlaceError(f"{cell.name}: no devices to place")
@@ -117,37 +152,8 @@ class PlacementModel:
                 raise PlaceError(f"{cell.name}: {device.name} is {device.w} um wide, an odd number of grid "
                                  "steps, so its contacts cannot be centred on the grid")
         self.internal = _internal_nets(cell)
-        self.context = z3.Context()
-        self.solver = z3.Solver(ctx=self.context)
-        self.solver.set("random_seed", SEED)
-        self.solver.set("rlimit", rlimit)
-        self.rlimit_used = None
-        self.seconds = None
+        self._start(rlimit)
         self._slots()
-
-    # helpers
-    def _int(self, name):
-        return z3.Int(name, self.context)
-
-    def _bool(self, name):
-        return z3.Bool(name, self.context)
-
-    def _true(self):
-        return z3.BoolVal(True, self.context)
-
-    def _false(self):
-        return z3.BoolVal(False, self.context)
-
-    def _or(self, terms):
-        terms = list(terms)
-        return z3.Or(terms) if terms else self._false()
-
-    def _and(self, terms):
-        terms = list(terms)
-        return z3.And(terms) if terms else self._true()
-
-    def _add(self, *constraints):
-        self.solver.add(*constraints)
 
     # row slots
     def _slots(self):
@@ -188,21 +194,21 @@ class PlacementModel:
         r = self.rules
         frame = self.frame
         slots = self.slots
-        self.y = [self._int(f"y_{s}") for s in range(len(slots))]
-        self.row_w = [self._int(f"w_{s}") for s in range(len(slots))]
-        self.used = [self._bool(f"used_{s}") for s in range(len(slots))]
+        self.y = [self.int(f"y_{s}") for s in range(len(slots))]
+        self.row_w = [self.int(f"w_{s}") for s in range(len(slots))]
+        self.used = [self.bool(f"used_{s}") for s in range(len(slots))]
 
         # used n slots from the bottom and used p slots from the top, so no empty slot sits between
         for kind in ("n", "p"):
             group = self.slots_of[kind]
             for lower, upper in zip(group, group[1:]):
                 if kind == "n":
-                    self._add(z3.Implies(self.used[upper], self.used[lower]))
+                    self.add(z3.Implies(self.used[upper], self.used[lower]))
                 else:
-                    self._add(z3.Implies(self.used[lower], self.used[upper]))
+                    self.add(z3.Implies(self.used[lower], self.used[upper]))
         for s, kind in enumerate(slots):
             low, high = frame.bands[kind]
-            self._add(z3.Implies(self.used[s], z3.And(self.y[s] >= low, self.y[s] + self.row_w[s] <= high)))
+            self.add(z3.Implies(self.used[s], z3.And(self.y[s] >= low, self.y[s] + self.row_w[s] <= high)))
 
         # neighbours: used slots with no used slot between
         count = len(slots)
@@ -210,33 +216,33 @@ class PlacementModel:
         for a in range(count):
             for b in range(a + 1, count):
                 between = [z3.Not(self.used[k]) for k in range(a + 1, b)]
-                nb = self._bool(f"nb_{a}_{b}")
-                self._add(nb == self._and([self.used[a], self.used[b]] + between))
+                nb = self.bool(f"nb_{a}_{b}")
+                self.add(nb == self.all([self.used[a], self.used[b]] + between))
                 self.neighbour[(a, b)] = nb
-                self._add(z3.Implies(nb, self.y[b] >= self.y[a] + self.row_w[a] + r.row_gap))
-        self.top = [self._and([self.used[s]] + [z3.Not(self.used[k]) for k in range(s + 1, count)])
+                self.add(z3.Implies(nb, self.y[b] >= self.y[a] + self.row_w[a] + r.row_gap))
+        self.top = [self.all([self.used[s]] + [z3.Not(self.used[k]) for k in range(s + 1, count)])
                     for s in range(count)]
-        self.bottom = [self._and([self.used[s]] + [z3.Not(self.used[k]) for k in range(s)])
+        self.bottom = [self.all([self.used[s]] + [z3.Not(self.used[k]) for k in range(s)])
                        for s in range(count)]
 
     def _devices(self):
         devices = self.devices
         count = len(devices)
         self.inrow = []
-        self.x = [self._int(f"x_{d.name}") for d in devices]
-        self.flip = [self._bool(f"flip_{d.name}") for d in devices]
-        self.row_y = [self._int(f"rowy_{d.name}") for d in devices]
+        self.x = [self.int(f"x_{d.name}") for d in devices]
+        self.flip = [self.bool(f"flip_{d.name}") for d in devices]
+        self.row_y = [self.int(f"rowy_{d.name}") for d in devices]
         for i, device in enumerate(devices):
             slots = self.slots_of[device.kind]
-            membership = {s: self._bool(f"in_{device.name}_{s}") for s in slots}
+            membership = {s: self.bool(f"in_{device.name}_{s}") for s in slots}
             self.inrow.append(membership)
-            self._add(z3.PbEq([(b, 1) for b in membership.values()], 1))
+            self.add(z3.PbEq([(b, 1) for b in membership.values()], 1))
             for s, b in membership.items():
-                self._add(z3.Implies(b, z3.And(self.used[s], self.row_y[i] == self.y[s],
+                self.add(z3.Implies(b, z3.And(self.used[s], self.row_y[i] == self.y[s],
                                                 self.row_w[s] == self.width[i])))
         for s in range(len(self.slots)):
             members = [self.inrow[i][s] for i in range(count) if s in self.inrow[i]]
-            self._add(self.used[s] == self._or(members))
+            self.add(self.used[s] == self.any(members))
 
         # same row, and one chain of neighbours from left to right in every used row
         self.same = {}
@@ -247,26 +253,26 @@ class PlacementModel:
                 if (j, i) in self.same:
                     self.same[(i, j)] = self.same[(j, i)]
                     continue
-                same = self._bool(f"same_{devices[i].name}_{devices[j].name}")
-                self._add(same == self._or(z3.And(self.inrow[i][s], self.inrow[j][s]) for s in self.inrow[i]))
+                same = self.bool(f"same_{devices[i].name}_{devices[j].name}")
+                self.add(same == self.any(z3.And(self.inrow[i][s], self.inrow[j][s]) for s in self.inrow[i]))
                 self.same[(i, j)] = same
         self.adjacent = {}
         for (i, j), same in self.same.items():
-            adjacent = self._bool(f"adj_{devices[i].name}_{devices[j].name}")
-            self._add(z3.Implies(adjacent, z3.And(same, self.x[i] + self.length[i] < self.x[j])))
+            adjacent = self.bool(f"adj_{devices[i].name}_{devices[j].name}")
+            self.add(z3.Implies(adjacent, z3.And(same, self.x[i] + self.length[i] < self.x[j])))
             self.adjacent[(i, j)] = adjacent
         self.first = []
         for i in range(count):
             following = [b for (low, _), b in self.adjacent.items() if low == i]
             leading = [b for (_, high), b in self.adjacent.items() if high == i]
             if following:
-                self._add(z3.PbLe([(b, 1) for b in following], 1))
+                self.add(z3.PbLe([(b, 1) for b in following], 1))
             if leading:
-                self._add(z3.PbLe([(b, 1) for b in leading], 1))
-            self.first.append(z3.Not(self._or(leading)))
+                self.add(z3.PbLe([(b, 1) for b in leading], 1))
+            self.first.append(z3.Not(self.any(leading)))
         for s in range(len(self.slots)):
             heads = [z3.And(self.first[i], self.inrow[i][s]) for i in range(count) if s in self.inrow[i]]
-            self._add(z3.Implies(self.used[s], z3.PbEq([(head, 1) for head in heads], 1)))
+            self.add(z3.Implies(self.used[s], z3.PbEq([(head, 1) for head in heads], 1)))
 
     def net_of(self, i, side, flipped):
         """Net of a device's left (0) or right (1) diffusion; an unflipped device has its drain on the left."""
@@ -280,7 +286,7 @@ class PlacementModel:
         for flipped in (False, True):
             if self.net_of(i, side, flipped) == net:
                 terms.append(self.flip[i] if flipped else z3.Not(self.flip[i]))
-        return self._or(terms)
+        return self.any(terms)
 
     def side_nets(self, i, side):
         """Nets a side can carry, in a fixed order, so the model is the same whatever Python's hash seed."""
@@ -296,23 +302,23 @@ class PlacementModel:
             nets = [net for net in self.side_nets(i, 1) if net in self.side_nets(j, 0)]
             if not nets:
                 continue
-            share = self._bool(f"share_{devices[i].name}_{devices[j].name}")
-            match = self._or(z3.And(self.side_is(i, 1, net), self.side_is(j, 0, net)) for net in nets)
-            self._add(z3.Implies(share, z3.And(adjacent, match)))
+            share = self.bool(f"share_{devices[i].name}_{devices[j].name}")
+            match = self.any(z3.And(self.side_is(i, 1, net), self.side_is(j, 0, net)) for net in nets)
+            self.add(z3.Implies(share, z3.And(adjacent, match)))
             self.share[(i, j)] = share
             plain_nets = [net for net in nets if net in self.internal]
             if plain_nets:
-                plain = self._bool(f"plain_{devices[i].name}_{devices[j].name}")
-                self._add(z3.Implies(plain, z3.And(share, self._or(
+                plain = self.bool(f"plain_{devices[i].name}_{devices[j].name}")
+                self.add(z3.Implies(plain, z3.And(share, self.any(
                     z3.And(self.side_is(i, 1, net), self.side_is(j, 0, net)) for net in plain_nets))))
                 self.plain[(i, j)] = plain
-        self.shared_left = [self._or(self.share[(j, i)] for j in range(count) if (j, i) in self.share)
+        self.shared_left = [self.any(self.share[(j, i)] for j in range(count) if (j, i) in self.share)
                             for i in range(count)]
-        self.shared_right = [self._or(self.share[(i, j)] for j in range(count) if (i, j) in self.share)
+        self.shared_right = [self.any(self.share[(i, j)] for j in range(count) if (i, j) in self.share)
                              for i in range(count)]
-        self.plain_left = [self._or(self.plain[(j, i)] for j in range(count) if (j, i) in self.plain)
+        self.plain_left = [self.any(self.plain[(j, i)] for j in range(count) if (j, i) in self.plain)
                            for i in range(count)]
-        self.plain_right = [self._or(self.plain[(i, j)] for j in range(count) if (i, j) in self.plain)
+        self.plain_right = [self.any(self.plain[(i, j)] for j in range(count) if (i, j) in self.plain)
                             for i in range(count)]
 
     def _regions(self):
@@ -322,36 +328,36 @@ class PlacementModel:
         devices = self.devices
         count = len(devices)
         half = r.cnt // 2
-        self.a = [self._int(f"a_{d.name}") for d in devices]
-        self.b = [self._int(f"b_{d.name}") for d in devices]
-        self.contact = [(self._int(f"cl_{d.name}"), self._int(f"cr_{d.name}")) for d in devices]
+        self.a = [self.int(f"a_{d.name}") for d in devices]
+        self.b = [self.int(f"b_{d.name}") for d in devices]
+        self.contact = [(self.int(f"cl_{d.name}"), self.int(f"cr_{d.name}")) for d in devices]
         self.has_contact = [(z3.Not(self.plain_left[i]), z3.Not(self.plain_right[i])) for i in range(count)]
         for i in range(count):
             x, a, b, length = self.x[i], self.a[i], self.b[i], self.length[i]
             left, right = self.contact[i]
-            self._add(a >= r.act_edge, b <= frame.width - r.act_edge)
+            self.add(a >= r.act_edge, b <= frame.width - r.act_edge)
 
             # an unshared end holds its contact inside Activ
-            self._add(z3.Implies(z3.Not(self.shared_left[i]),
+            self.add(z3.Implies(z3.Not(self.shared_left[i]),
                                  z3.And(x - a >= r.end_region, left >= a + r.cnt_act + half,
                                         left <= x - r.cnt_gate - half)))
-            self._add(z3.Implies(z3.Not(self.shared_right[i]),
+            self.add(z3.Implies(z3.Not(self.shared_right[i]),
                                  z3.And(b - x - length >= r.end_region, right <= b - r.cnt_act - half,
                                         right >= x + length + r.cnt_gate + half)))
-            self._add(z3.Implies(z3.And(self.shared_left[i], z3.Not(self.plain_left[i])),
+            self.add(z3.Implies(z3.And(self.shared_left[i], z3.Not(self.plain_left[i])),
                                  z3.And(left >= a + r.cnt_gate + half, left <= x - r.cnt_gate - half)))
-            self._add(z3.Implies(z3.And(self.shared_right[i], z3.Not(self.plain_right[i])),
+            self.add(z3.Implies(z3.And(self.shared_right[i], z3.Not(self.plain_right[i])),
                                  z3.And(right >= x + length + r.cnt_gate + half, right <= b - r.cnt_gate - half)))
 
         for (i, j), adjacent in self.adjacent.items():
-            share = self.share.get((i, j), self._false())
-            plain = self.plain.get((i, j), self._false())
+            share = self.share.get((i, j), self.false())
+            plain = self.plain.get((i, j), self.false())
             gap = self.x[j] - self.x[i] - self.length[i]
-            self._add(z3.Implies(z3.And(adjacent, z3.Not(share)), self.a[j] >= self.b[i] + r.act_space))
-            self._add(z3.Implies(share, z3.And(self.b[i] == self.x[j], self.a[j] == self.x[i] + self.length[i])))
-            self._add(z3.Implies(z3.And(share, z3.Not(plain)),
+            self.add(z3.Implies(z3.And(adjacent, z3.Not(share)), self.a[j] >= self.b[i] + r.act_space))
+            self.add(z3.Implies(share, z3.And(self.b[i] == self.x[j], self.a[j] == self.x[i] + self.length[i])))
+            self.add(z3.Implies(z3.And(share, z3.Not(plain)),
                                  z3.And(gap >= r.contact_region, self.contact[i][1] == self.contact[j][0])))
-            self._add(z3.Implies(plain, gap >= r.plain_region))
+            self.add(z3.Implies(plain, gap >= r.plain_region))
 
     # poly contacts
     def _pads(self):
@@ -363,39 +369,39 @@ class PlacementModel:
         clear = r.pad_clearance
         landing_x, landing_y = r.pad_landing
         _, via_half = r.via_landing
-        self.up = [self._bool(f"up_{d.name}") for d in devices]
-        self.pad_y = [self._int(f"py_{d.name}") for d in devices]
+        self.up = [self.bool(f"up_{d.name}") for d in devices]
+        self.pad_y = [self.int(f"py_{d.name}") for d in devices]
         self.pad_left = [self.x[i] + (self.length[i] - pad) // 2 for i in range(count)]
         self.pad_x = [self.pad_left[i] + pad // 2 for i in range(count)]
         for i in range(count):
-            self._add(self.pad_left[i] >= r.poly_edge, self.pad_left[i] + pad <= frame.width - r.poly_edge)
-            self._add(self.pad_x[i] - landing_x >= r.m1_edge, self.pad_x[i] + landing_x <= frame.width - r.m1_edge)
+            self.add(self.pad_left[i] >= r.poly_edge, self.pad_left[i] + pad <= frame.width - r.poly_edge)
+            self.add(self.pad_x[i] - landing_x >= r.m1_edge, self.pad_x[i] + landing_x <= frame.width - r.m1_edge)
 
             # Cnt.e from the row, and M1.b from the contact Metal1 of the row in y
             top = self.row_y[i] + self.width[i]
             mid = self.row_y[i] + self.width[i] // 2
-            self._add(z3.Implies(self.up[i], z3.And(self.pad_y[i] >= top + clear,
+            self.add(z3.Implies(self.up[i], z3.And(self.pad_y[i] >= top + clear,
                                                     self.pad_y[i] - landing_y >= mid + via_half + r.m1_space)))
-            self._add(z3.Implies(z3.Not(self.up[i]),
+            self.add(z3.Implies(z3.Not(self.up[i]),
                                  z3.And(self.pad_y[i] <= self.row_y[i] - clear,
                                         self.pad_y[i] + landing_y <= mid - via_half - r.m1_space)))
             for s in self.inrow[i]:
                 # the gap's far side: the neighbouring row, or the guard bar and rail
                 for (low, high), nb in self.neighbour.items():
                     if low == s:
-                        self._add(z3.Implies(z3.And(self.inrow[i][s], self.up[i], nb), z3.And(
+                        self.add(z3.Implies(z3.And(self.inrow[i][s], self.up[i], nb), z3.And(
                             self.pad_y[i] + clear <= self.y[high],
                             2 * (self.pad_y[i] + landing_y + r.m1_space + via_half)
                             <= 2 * self.y[high] + self.row_w[high])))
                     if high == s:
-                        self._add(z3.Implies(z3.And(self.inrow[i][s], z3.Not(self.up[i]), nb), z3.And(
+                        self.add(z3.Implies(z3.And(self.inrow[i][s], z3.Not(self.up[i]), nb), z3.And(
                             self.pad_y[i] - clear >= self.y[low] + self.row_w[low],
                             2 * (self.pad_y[i] - landing_y - r.m1_space - via_half)
                             >= 2 * self.y[low] + self.row_w[low])))
-                self._add(z3.Implies(z3.And(self.inrow[i][s], self.up[i], self.top[s]),
+                self.add(z3.Implies(z3.And(self.inrow[i][s], self.up[i], self.top[s]),
                                      z3.And(self.pad_y[i] + clear <= frame.height - frame.guard,
                                             self.pad_y[i] + landing_y + r.m1_space <= frame.height - frame.rail)))
-                self._add(z3.Implies(z3.And(self.inrow[i][s], z3.Not(self.up[i]), self.bottom[s]),
+                self.add(z3.Implies(z3.And(self.inrow[i][s], z3.Not(self.up[i]), self.bottom[s]),
                                      z3.And(self.pad_y[i] - clear >= frame.guard,
                                             self.pad_y[i] - landing_y - r.m1_space >= frame.rail)))
 
@@ -405,44 +411,44 @@ class PlacementModel:
             for j in range(count):
                 if i == j or devices[i].gate != devices[j].gate or self.length[i] != self.length[j]:
                     continue
-                line = self._bool(f"line_{devices[i].name}_{devices[j].name}")
-                rows = self._or(z3.And(self.inrow[i][a], self.inrow[j][b], self.neighbour[(a, b)])
+                line = self.bool(f"line_{devices[i].name}_{devices[j].name}")
+                rows = self.any(z3.And(self.inrow[i][a], self.inrow[j][b], self.neighbour[(a, b)])
                                 for a in self.inrow[i] for b in self.inrow[j] if a < b)
-                self._add(z3.Implies(line, z3.And(rows, self.up[i], z3.Not(self.up[j]),
+                self.add(z3.Implies(line, z3.And(rows, self.up[i], z3.Not(self.up[j]),
                                                   self.x[i] == self.x[j], self.pad_y[i] == self.pad_y[j])))
                 self.shared_poly[(i, j)] = line
         for i in range(count):
             partners = [b for (low, high), b in self.shared_poly.items() if i in (low, high)]
             if partners:
-                self._add(z3.PbLe([(b, 1) for b in partners], 1))
+                self.add(z3.PbLe([(b, 1) for b in partners], 1))
 
         # poly in the gap above and below every gate: the line to its pad, or an end cap
-        self.up_end = [self._int(f"ue_{d.name}") for d in devices]
-        self.down_end = [self._int(f"de_{d.name}") for d in devices]
+        self.up_end = [self.int(f"ue_{d.name}") for d in devices]
+        self.down_end = [self.int(f"de_{d.name}") for d in devices]
         for i in range(count):
             top = self.row_y[i] + self.width[i]
             above = [(b, j) for (low, j), b in self.shared_poly.items() if low == i]
             below = [(b, j) for (j, high), b in self.shared_poly.items() if high == i]
-            alone_up = self._and(z3.Not(b) for b, _ in above)
-            alone_down = self._and(z3.Not(b) for b, _ in below)
-            self._add(z3.Implies(z3.Not(self.up[i]), self.up_end[i] == top + r.gate_ext))
-            self._add(z3.Implies(z3.And(self.up[i], alone_up), self.up_end[i] == self.pad_y[i]))
+            alone_up = self.all(z3.Not(b) for b, _ in above)
+            alone_down = self.all(z3.Not(b) for b, _ in below)
+            self.add(z3.Implies(z3.Not(self.up[i]), self.up_end[i] == top + r.gate_ext))
+            self.add(z3.Implies(z3.And(self.up[i], alone_up), self.up_end[i] == self.pad_y[i]))
             for b, j in above:
-                self._add(z3.Implies(b, self.up_end[i] == self.row_y[j]))
-            self._add(z3.Implies(self.up[i], self.down_end[i] == self.row_y[i] - r.gate_ext))
-            self._add(z3.Implies(z3.And(z3.Not(self.up[i]), alone_down), self.down_end[i] == self.pad_y[i]))
+                self.add(z3.Implies(b, self.up_end[i] == self.row_y[j]))
+            self.add(z3.Implies(self.up[i], self.down_end[i] == self.row_y[i] - r.gate_ext))
+            self.add(z3.Implies(z3.And(z3.Not(self.up[i]), alone_down), self.down_end[i] == self.pad_y[i]))
             for b, j in below:
-                self._add(z3.Implies(b, self.down_end[i] == top))
+                self.add(z3.Implies(b, self.down_end[i] == top))
 
         # poly shapes of one gap keep Gat.b
         space = r.gate_space
         for i in range(count):
             for j in range(i + 1, count):
                 if (i, j) in self.shared_poly or (j, i) in self.shared_poly:
-                    pair_line = self._or([self.shared_poly.get((i, j), self._false()),
-                                          self.shared_poly.get((j, i), self._false())])
+                    pair_line = self.any([self.shared_poly.get((i, j), self.false()),
+                                          self.shared_poly.get((j, i), self.false())])
                 else:
-                    pair_line = self._false()
+                    pair_line = self.false()
                 if (i, j) in self.same:
                     for side in ("up", "down"):
                         self._gap_pair(i, j, side, side, self.same[(i, j)], space, lines=False)
@@ -461,8 +467,8 @@ class PlacementModel:
                  for a in self.inrow[low] for b in self.inrow[high] if a < b]
         result = None
         if terms:
-            result = self._bool(f"facing_{self.devices[low].name}_{self.devices[high].name}")
-            self._add(result == self._or(terms))
+            result = self.bool(f"facing_{self.devices[low].name}_{self.devices[high].name}")
+            self.add(result == self.any(terms))
         self._cache[key] = result
         return result
 
@@ -490,10 +496,10 @@ class PlacementModel:
         line_i, pad_i, has_i = self._shapes(i, side_i)
         line_j, pad_j, has_j = self._shapes(j, side_j)
         if lines:
-            self._add(z3.Implies(condition, self._apart(line_i, line_j, space)))
-        self._add(z3.Implies(z3.And(condition, has_i), self._apart(pad_i, line_j, space)))
-        self._add(z3.Implies(z3.And(condition, has_j), self._apart(line_i, pad_j, space)))
-        self._add(z3.Implies(z3.And(condition, has_i, has_j), self._apart(pad_i, pad_j, space)))
+            self.add(z3.Implies(condition, self._apart(line_i, line_j, space)))
+        self.add(z3.Implies(z3.And(condition, has_i), self._apart(pad_i, line_j, space)))
+        self.add(z3.Implies(z3.And(condition, has_j), self._apart(line_i, pad_j, space)))
+        self.add(z3.Implies(z3.And(condition, has_i, has_j), self._apart(pad_i, pad_j, space)))
 
     # Metal1 landings
     def _pad_landing(self, i):
@@ -519,7 +525,7 @@ class PlacementModel:
                     if facing is not None:
                         pair.append(z3.And(facing, self.up[low], z3.Not(self.up[high])))
                 if pair:
-                    self._add(z3.Implies(self._or(pair),
+                    self.add(z3.Implies(self.any(pair),
                                          self._apart(self._pad_landing(i), self._pad_landing(j), space)))
 
     # supplies and bitlines
@@ -535,7 +541,7 @@ class PlacementModel:
                     carries = self.side_is(i, side, net)
                     beside_rail = [z3.And(member, self.bottom[s] if net == "VSS" else self.top[s])
                                    for s, member in self.inrow[i].items()]
-                    self._add(z3.Implies(carries, self._or(beside_rail)))
+                    self.add(z3.Implies(carries, self.any(beside_rail)))
                     self.straps.append((i, side, net, carries))
 
         # a strap crosses the gap between its row and the rail, so pads there stay clear
@@ -545,12 +551,12 @@ class PlacementModel:
             for j in range(count):
                 if devices[j].gate == net:
                     continue
-                same = self._true() if i == j else self.same.get((i, j))
+                same = self.true() if i == j else self.same.get((i, j))
                 if same is None:
                     continue
                 toward = z3.Not(self.up[j]) if net == "VSS" else self.up[j]
                 centre = self.contact[i][side]
-                self._add(z3.Implies(z3.And(carries, same, toward),
+                self.add(z3.Implies(z3.And(carries, same, toward),
                                      z3.Or(self.pad_x[j] - hx >= centre + strap_half + r.m1_space,
                                            centre - strap_half >= self.pad_x[j] + hx + r.m1_space)))
 
@@ -559,18 +565,18 @@ class PlacementModel:
         frame = self.frame
         nets = sorted({net for i in range(len(self.devices)) for side in (0, 1)
                        for net in self.side_nets(i, side) if net in BITLINES})
-        self.tracks = {net: self._int(f"track_{net}") for net in nets}
+        self.tracks = {net: self.int(f"track_{net}") for net in nets}
         for net, track in self.tracks.items():
-            self._add(track >= r.m2_edge, track <= frame.width - r.m2_edge)
+            self.add(track >= r.m2_edge, track <= frame.width - r.m2_edge)
         names = list(self.tracks)
         for k, first in enumerate(names):
             for second in names[k + 1:]:
                 t1, t2 = self.tracks[first], self.tracks[second]
-                self._add(z3.Or(t1 - t2 >= r.m2_pitch, t2 - t1 >= r.m2_pitch))
+                self.add(z3.Or(t1 - t2 >= r.m2_pitch, t2 - t1 >= r.m2_pitch))
         for i in range(len(self.devices)):
             for side in (0, 1):
                 for net in [net for net in self.side_nets(i, side) if net in self.tracks]:
-                    self._add(z3.Implies(self.side_is(i, side, net), self.contact[i][side] == self.tracks[net]))
+                    self.add(z3.Implies(self.side_is(i, side, net), self.contact[i][side] == self.tracks[net]))
 
     # hardening
     def _hardening(self):
@@ -583,13 +589,13 @@ class PlacementModel:
         for a in range(slots):
             self.need[(a, a)] = z3.IntVal(spacing, self.context)
             for b in range(a + 1, slots):
-                need = self._int(f"need_{a}_{b}")
-                self._add(need >= 0)
+                need = self.int(f"need_{a}_{b}")
+                self.add(need >= 0)
                 dy = self.y[b] - self.y[a] - self.row_w[a]
                 steps = [least_distance(spacing, t) for t in range(spacing)]
                 for t in range(spacing):
                     if t == spacing - 1 or steps[t] != steps[t + 1]:
-                        self._add(z3.Implies(dy <= t, need >= steps[t]))
+                        self.add(z3.Implies(dy <= t, need >= steps[t]))
                 self.need[(a, b)] = need
                 self.need[(b, a)] = need
 
@@ -606,7 +612,7 @@ class PlacementModel:
                     lo_i, hi_i = self._extent(i, si)
                     lo_j, hi_j = self._extent(j, sj)
                     apart = z3.Or(lo_j >= hi_i + need, lo_i >= hi_j + need)
-                    self._add(z3.Implies(z3.And(self._or(conditions), need > 0), apart))
+                    self.add(z3.Implies(z3.And(self.any(conditions), need > 0), apart))
                     self.pair_checks.append((i, si, j, sj))
 
     def _extent(self, i, side):
@@ -622,10 +628,10 @@ class PlacementModel:
         if i == j:
             cache[key] = z3.IntVal(self.frame.spacing, self.context)
             return cache[key]
-        need = self._int(f"need_{self.devices[i].name}_{self.devices[j].name}")
+        need = self.int(f"need_{self.devices[i].name}_{self.devices[j].name}")
         for a in self.inrow[i]:
             for b in self.inrow[j]:
-                self._add(z3.Implies(z3.And(self.inrow[i][a], self.inrow[j][b]), need == self.need[(a, b)]))
+                self.add(z3.Implies(z3.And(self.inrow[i][a], self.inrow[j][b]), need == self.need[(a, b)]))
         cache[key] = need
         return need
 
@@ -643,7 +649,7 @@ class PlacementModel:
                 flips = [self.flip[i] if fi else z3.Not(self.flip[i])]
                 if i != j:
                     flips.append(self.flip[j] if fj else z3.Not(self.flip[j]))
-                conditions.append(self._and(flips))
+                conditions.append(self.all(flips))
         return conditions
 
     def _sensitive(self, net_a, kind_a, net_b, kind_b):
@@ -666,15 +672,15 @@ class PlacementModel:
             gates = sum(z3.If(self.inrow[i][s], self.length[i], 0) for i in members)
             least = (gates + 2 * r.end_region + 2 * r.act_edge + r.contact_region * (n - 1)
                      - (r.contact_region - r.plain_region) * plains)
-            self._add(z3.Implies(self.used[s], least <= frame.width))
+            self.add(z3.Implies(self.used[s], least <= frame.width))
         tracks = self.tracks
-        self._add(z3.BoolVal(len(tracks) * r.m2_pitch <= frame.width, self.context))
+        self.add(z3.BoolVal(len(tracks) * r.m2_pitch <= frame.width, self.context))
 
         # a mirrored placement is as good as the original when nothing fixes the x direction
         mirror_free = all((length - r.poly_pad) % 2 == 0 for length in self.length)
         if mirror_free and tracks:
             first = tracks[sorted(tracks)[0]]
-            self._add(2 * first <= frame.width)
+            self.add(2 * first <= frame.width)
 
     # solving
     def solve(self):
@@ -741,8 +747,8 @@ class PlacementModel:
                     regions.append(dict(row=row["slot"], net=placed[devices[i].name]["left"], x0=start,
                                         x1=value(self.x[i]), contact=value(self.contact[i][0])))
                 following = members[k + 1] if k + 1 < len(members) else None
-                shared = following is not None and truth(self.share.get((i, following), self._false()))
-                plain = shared and truth(self.plain.get((i, following), self._false()))
+                shared = following is not None and truth(self.share.get((i, following), self.false()))
+                plain = shared and truth(self.plain.get((i, following), self.false()))
                 regions.append(dict(row=row["slot"], net=placed[devices[i].name]["right"],
                                     x0=value(self.x[i]) + self.length[i], x1=value(self.b[i]),
                                     contact=None if plain else value(self.contact[i][1])))
@@ -865,7 +871,7 @@ def plain_nets(cell):
     return _internal_nets(cell)
 
 
-class MatrixPlacement:
+class MatrixPlacement(Z3Model):
     """Rows, chains and columns of a gate-matrix slice, with the shapes that they draw.
 
     The channel model adds its wires to the same solver, so that rows and channel tracks are
@@ -880,7 +886,6 @@ class MatrixPlacement:
         self.floorplan = floorplan
         self.frame = frame_for(cell.name, template, rules, pitch, height)
         self.sensitive = sensitive if sensitive is not None else default_sensitive_pairs()
-        self.rlimit = rlimit
         self.devices = {device.name: device for device in cell.devices}
         for device in cell.devices:
             if device.m != 1:
@@ -893,40 +898,11 @@ class MatrixPlacement:
                 raise PlaceError(f"{cell.name}: {device.name} is {device.w} by {device.l} um, an odd number of "
                                  "grid steps, so its contacts cannot be centred on the grid")
         self.plain = plain_nets(cell)
-        self.context = z3.Context()
-        self.solver = z3.Solver(ctx=self.context)
-        self.solver.set("random_seed", SEED)
-        self.solver.set("rlimit", rlimit)
-        self.rlimit_used = None
-        self.seconds = None
+        self._start(rlimit)
         self.shapes = []
         self.touching = set()
         self.rows = len(floorplan.rows)
         self.channels = self.rows + 1
-
-    # helpers
-    def int(self, name):
-        return z3.Int(name, self.context)
-
-    def bool(self, name):
-        return z3.Bool(name, self.context)
-
-    def true(self):
-        return z3.BoolVal(True, self.context)
-
-    def false(self):
-        return z3.BoolVal(False, self.context)
-
-    def any(self, terms):
-        terms = list(terms)
-        return z3.Or(terms) if terms else self.false()
-
-    def all(self, terms):
-        terms = list(terms)
-        return z3.And(terms) if terms else self.true()
-
-    def add(self, *constraints):
-        self.solver.add(*constraints)
 
     def shape(self, layer, net, box, present=None, zone=None, group=None, pin=False, drawn=True):
         """A shape of the model; shapes of one group may touch, every other pair keeps its layer's space."""
