@@ -324,6 +324,7 @@ class ChannelModel:
                 band = band_of_row(row)
                 _, above, _, _ = self.segments[(net, row + 1, "shared")]
                 _, below, _, _ = self.segments[(net, row, "shared")]
+                p.add(z3.Implies(up, above + half >= cy + cap), z3.Implies(down, below - half <= cy - cap))
                 upper, lower = f"segment {net}_{row + 1}_shared", f"segment {net}_{row}_shared"
                 p.shape("Metal1", net, (x - half, cy - cap, x + half, above + half), up, (band, band + 2), upper)
                 p.shape("Metal1", net, (x - half, below - half, x + half, cy + cap), down, (band - 2, band), lower)
