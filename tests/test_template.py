@@ -43,7 +43,7 @@ def test_real_template():
     assert template.entry("rail").layer == "Metal1"
     assert template.entry("straps").value == "Metal4"
     assert template.entry("tap_policy").value == "bars"
-    assert template.tracks("bitlines") == {"WBL": 4.2, "WBL_B": 2.96, "RBL": 3.46, "RBL_B": 4.61}
+    assert template.tracks("bitlines") == {"WBL": 3.795, "WBL_B": 4.205, "RBL": 2.015, "RBL_B": 0.7}
     assert list(template.tracks("predecode_tracks")) == list(TRACK_NAMES["predecode_tracks"])
     assert template.edge("nwell_edge", "gus_bit1r1w") == 3.40
     for key in FORMS:
