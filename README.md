@@ -41,51 +41,51 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 
 The bit cell `gus_bit1r1w` and the three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated. In `signoff run signoff/slices.toml` the bit cell passes drc, lvs, pex, lef and original, logic at tt, ss and ff, and the four parked-bitline spec rows on its extracted netlist, and the taps pass drc, lvs, pex and lef. The run ends in SIGNOFF OPEN, not a sign-off, because the row-end tap's logic item waits for its tie bench (`signoff/pending`). The `pitch_too_small` fault is caught.
 
-The bit cell is drawn at the template's 5.28 by 5.04 um. Its LEF is that size, 26.61 um2, against 30.84 um2 for the kit's unhardened sg13g2_dlhq_1 latch (8.16 by 3.78 um in the kit's LEF), 14% less. The sign-off run's area figure for the cell, 30.586 um2, is the box around every drawn layer, which includes the NWell and pSD that reach past the cell's edges to merge with its neighbours'. Every sensitive pair keeps at least the 2.0 um node spacing: X1 with X3 at exactly 2.000 um, X0 with X2 at 2.185 um, and the mixed pairs at 2.74 to 4.21 um (`build/place/gus_bit1r1w.json` of `gusset build`; `tests/test_build.py` measures two pairs again on the GDS).
+The bit cell is drawn at the template's 5.28 by 5.04 um. Its LEF is that size, 26.61 um2, against 30.84 um2 for the kit's unhardened sg13g2_dlhq_1 latch (8.16 by 3.78 um in the kit's LEF), 14% less. The sign-off run's area figure for the cell, 30.586 um2, is the box around every drawn layer, which includes the NWell and pSD that reach past the cell's edges to merge with its neighbours'. Every sensitive pair keeps at least the 2.0 um node spacing: X0 with X2 and X1 with X3 at exactly 2.000 um, and the mixed pairs at 3.13 to 4.42 um (`build/place/gus_bit1r1w.json` of `gusset build` at commit 44bd355; `tests/test_build.py` measures two pairs again on the GDS).
 
-These figures are from runs at commit 53e9911 on one core of the 8-core session machine while CI used two others:
+These figures are from runs at commit 44bd355, each on one core of the 8-core session machine while other runs used four more:
 
 | run | result | rlimit count | wall time |
 |---|---|---|---|
-| joint placement and channel model at 5.28 by 5.04 um with the template's tracks (`gusset build gus_bit1r1w`) | routed | 7,953,294 | 5.1 s to build the model, 6.8 s to solve; 8.7 s for the whole build inside CI |
-| placement alone with the floorplan at the same size (the first stage of `channel.two_stage`) | placed | 786,661 | 0.9 s to build, 0.5 s to solve |
-| rows under the rules alone at the same size (`gusset place gus_bit1r1w --rules-only`) | placed | 57,454,481 | 68.0 s |
+| joint placement and channel model at 5.28 by 5.04 um with the template's tracks (`gusset build gus_bit1r1w`) | routed | 12,215,020 | 5.1 s to build the model, 12.6 s to solve |
+| placement alone with the floorplan at the same size (the first stage of `channel.two_stage`) | placed | 786,661 | 1.1 s to build, 0.5 s to solve |
+| rows under the rules alone at the same size (`gusset place gus_bit1r1w --rules-only`) | placed | 57,454,481 | 61.3 s, at commit 791072e |
 
-The two least pitches are separate limits (design review H2). Under the rules alone the rows fit from 4.59 um at every height of the list, and 4.585 um is unsat (proved, rlimit count 90,669,178 at 5.04 um in the CI run at 53e9911). With the floorplan and its channels the joint model, with free bitline and wordline tracks, routes from 5.20 um at 5.04 um and from 5.15 um at the other heights. The least pitches with the floorplan come from `gusset place gus_bit1r1w --least 4.585 5.28 --height H` at commit ba8ca0d, four heights side by side on four cores, 126 to 162 s each. The rules-only ones come from the earlier runs of the same model (`--rules-only --least 4.585 4.59` at each height, 62 to 91 s for each proof), which this work left unchanged.
+The two least pitches are separate limits (design review H2). Under the rules alone the rows fit from 4.59 um at every height of the list, and 4.585 um is unsat (proved, rlimit count 90,669,178 at 5.04 um in the CI run at 53e9911, a model this work left unchanged since). With the floorplan and its channels the joint model, with free bitline and wordline tracks, routes from 5.20 um at 5.04 um and from 5.15 um at the other heights. The least pitches with the floorplan come from `gusset place gus_bit1r1w --least 4.585 5.28 --height H` at commit b94965d, four heights side by side on four cores while the size search used four others, 128 to 190 s each. The rules-only ones come from the earlier runs of the same model (`--rules-only --least 4.585 4.59` at each height, 62 to 91 s for each proof), which this work left unchanged.
 
 | slice height | least pitch, rules only | least pitch, floorplan and channels |
 |---|---|---|
-| 5.04 um | 4.590 um (4.585 um unsat) | 5.200 um (5.195 um unsat, rlimit count 11,167,554) |
-| 5.46 um | 4.590 um (4.585 um unsat) | 5.150 um (5.145 um unsat, rlimit count 3,094,017) |
-| 5.88 um | 4.590 um (4.585 um unsat) | 5.150 um (5.145 um unsat, rlimit count 3,231,206) |
-| 6.30 um | 4.590 um (4.585 um unsat) | 5.150 um (5.145 um unsat, rlimit count 2,712,932) |
+| 5.04 um | 4.590 um (4.585 um unsat) | 5.200 um (5.195 um unsat, rlimit count 16,925,794) |
+| 5.46 um | 4.590 um (4.585 um unsat) | 5.150 um (5.145 um unsat, rlimit count 3,494,282) |
+| 5.88 um | 4.590 um (4.585 um unsat) | 5.150 um (5.145 um unsat, rlimit count 3,976,235) |
+| 6.30 um | 4.590 um (4.585 um unsat) | 5.150 um (5.145 um unsat, rlimit count 3,215,819) |
 
-The size search (`gusset place gus_bit1r1w --search --jobs 5` at commit ba8ca0d, five cores, 3 min 16 s in all) routes every size of the plan's list, so the least routed size is the template's own 5.28 by 5.04 um, and the template keeps it. Each size first ran the rules-only model (every size placed) and then the joint model with free tracks. The bitline and wordline tracks in the template are those of `gusset place gus_bit1r1w --free-tracks` at the same commit (rlimit count 16,410,259), and `gusset build` holds them fixed.
+The size search (`gusset place gus_bit1r1w --search --jobs 4` at commit b94965d, four cores, 3 min 56 s in all) routes every size of the plan's list, so the least routed size is the template's own 5.28 by 5.04 um, and the template keeps it. Each size first ran the rules-only model (every size placed) and then the joint model with free tracks. The bitline and wordline tracks in the template are those of `gusset place gus_bit1r1w --free-tracks` at the same commit (rlimit count 19,876,069), and `gusset build` holds them fixed.
 
 | bit pitch | slice height | area | result | rlimit count, rules only | rlimit count, joint | wall time |
 |---|---|---|---|---|---|---|
-| 5.28 um | 5.04 um | 26.61 um2 | routed | 57,454,481 | 16,410,259 | 94.5 s |
-| 5.28 um | 5.46 um | 28.83 um2 | routed | 42,476,183 | 18,074,264 | 80.3 s |
-| 5.76 um | 5.04 um | 29.03 um2 | routed | 21,673,262 | 39,564,551 | 75.8 s |
-| 5.28 um | 5.88 um | 31.05 um2 | routed | 22,705,540 | 17,759,088 | 49.6 s |
-| 6.24 um | 5.04 um | 31.45 um2 | routed | 21,428,686 | 13,475,447 | 39.2 s |
-| 5.76 um | 5.46 um | 31.45 um2 | routed | 12,273,381 | 15,055,231 | 36.5 s |
-| 5.28 um | 6.30 um | 33.26 um2 | routed | 36,097,470 | 16,122,012 | 63.4 s |
-| 6.72 um | 5.04 um | 33.87 um2 | routed | 14,580,880 | 25,520,737 | 39.2 s |
-| 5.76 um | 5.88 um | 33.87 um2 | routed | 20,443,193 | 20,595,900 | 58.6 s |
-| 6.24 um | 5.46 um | 34.07 um2 | routed | 11,610,693 | 22,984,470 | 37.6 s |
-| 5.76 um | 6.30 um | 36.29 um2 | routed | 11,001,103 | 9,651,750 | 38.7 s |
-| 7.20 um | 5.04 um | 36.29 um2 | routed | 14,871,449 | 17,702,750 | 36.3 s |
-| 6.72 um | 5.46 um | 36.69 um2 | routed | 4,413,502 | 8,914,500 | 18.8 s |
-| 6.24 um | 5.88 um | 36.69 um2 | routed | 9,831,900 | 9,347,815 | 22.7 s |
-| 7.20 um | 5.46 um | 39.31 um2 | routed | 4,779,356 | 12,507,494 | 28.3 s |
-| 6.24 um | 6.30 um | 39.31 um2 | routed | 10,629,049 | 9,516,237 | 27.9 s |
-| 6.72 um | 5.88 um | 39.51 um2 | routed | 18,088,859 | 8,628,879 | 28.0 s |
-| 7.20 um | 5.88 um | 42.34 um2 | routed | 4,672,641 | 12,796,051 | 19.3 s |
-| 6.72 um | 6.30 um | 42.34 um2 | routed | 18,437,900 | 7,841,191 | 33.1 s |
-| 7.20 um | 6.30 um | 45.36 um2 | routed | 14,942,199 | 9,697,171 | 35.0 s |
+| 5.28 um | 5.04 um | 26.61 um2 | routed | 57,454,481 | 19,876,069 | 106.3 s |
+| 5.28 um | 5.46 um | 28.83 um2 | routed | 42,476,183 | 33,900,308 | 98.6 s |
+| 5.76 um | 5.04 um | 29.03 um2 | routed | 21,673,262 | 37,511,508 | 80.4 s |
+| 5.28 um | 5.88 um | 31.05 um2 | routed | 22,705,540 | 17,483,217 | 49.9 s |
+| 6.24 um | 5.04 um | 31.45 um2 | routed | 21,428,686 | 30,477,111 | 67.5 s |
+| 5.76 um | 5.46 um | 31.45 um2 | routed | 12,273,381 | 19,144,554 | 41.8 s |
+| 5.28 um | 6.30 um | 33.26 um2 | routed | 36,097,470 | 12,733,192 | 67.2 s |
+| 6.72 um | 5.04 um | 33.87 um2 | routed | 14,580,880 | 17,837,661 | 41.7 s |
+| 5.76 um | 5.88 um | 33.87 um2 | routed | 20,443,193 | 24,539,141 | 53.7 s |
+| 6.24 um | 5.46 um | 34.07 um2 | routed | 11,610,693 | 11,606,683 | 29.5 s |
+| 5.76 um | 6.30 um | 36.29 um2 | routed | 11,001,103 | 7,342,079 | 28.4 s |
+| 7.20 um | 5.04 um | 36.29 um2 | routed | 14,871,449 | 10,172,995 | 24.1 s |
+| 6.72 um | 5.46 um | 36.69 um2 | routed | 4,413,502 | 11,100,581 | 16.8 s |
+| 6.24 um | 5.88 um | 36.69 um2 | routed | 9,831,900 | 13,166,102 | 24.4 s |
+| 7.20 um | 5.46 um | 39.31 um2 | routed | 4,779,356 | 19,563,347 | 24.9 s |
+| 6.24 um | 6.30 um | 39.31 um2 | routed | 10,629,049 | 10,672,382 | 24.1 s |
+| 6.72 um | 5.88 um | 39.51 um2 | routed | 18,088,859 | 9,290,034 | 27.4 s |
+| 7.20 um | 5.88 um | 42.34 um2 | routed | 4,672,641 | 11,856,111 | 16.7 s |
+| 6.72 um | 6.30 um | 42.34 um2 | routed | 18,437,900 | 8,816,666 | 30.0 s |
+| 7.20 um | 6.30 um | 45.36 um2 | routed | 14,942,199 | 11,900,204 | 33.9 s |
 
-Outside CI, a 3 by 2 tile of the bit cell, its second row mirrored about the shared rail as the array mirrors it, went through the kit's three KLayout DRC decks (run as the sign-off command runs them, one thread each) at the template's size, drawn by `gusset build`, and at each of the 20 sizes above, drawn by `gusset place --free-tracks` (commit bffac66, at most three cores, about 11 minutes in all). The tile also carried the four write wordlines on Metal3 across it, as the tiler will draw them, and the Via2 of each column position on the cell's spine. No tile showed a violation. The density rules were not run, because they do not apply to a lone tile. With three columns, the vias of WWL0 to WWL2 were placed and that of WWL3 was not, although every spine crosses the WWL3 line.
+Outside CI, a 3 by 2 tile of the bit cell, its second row mirrored about the shared rail as the array mirrors it, went through the kit's three KLayout DRC decks (run as the sign-off command runs them, one thread each) at each of the 20 sizes above, drawn by `gusset place --free-tracks` at commit b94965d on four cores. The tile also carried the four write wordlines on Metal3 across it, as the tiler will draw them, and the Via2 of each column position on the cell's spine. With three columns that places the vias of WWL0 to WWL2, so the cell at the template's size, drawn by `gusset build` at commit 44bd355, went through the decks as a 3 by 2 tile and as a 4 by 2 tile, which places all four. No tile showed a violation. The density rules were not run, because they do not apply to a lone tile.
 
 ## Open items
 
@@ -111,9 +111,9 @@ These are wall times of runs outside CI, each on one core of the 8-core session 
 
 | run | wall time |
 |---|---|
-| the bit cell's joint model at the template's size (`gusset place gus_bit1r1w`) | 11.9 s (5.1 s to build the model, 6.8 s to solve), at 53e9911 |
-| the bit cell under the rules only at 5.28 by 5.04 um | 68.0 s, at 53e9911 |
+| the bit cell's joint model at the template's size (`gusset place gus_bit1r1w`) | 17.7 s (5.1 s to build the model, 12.6 s to solve), at 44bd355 |
+| the bit cell under the rules only at 5.28 by 5.04 um | 61.3 s, at 791072e |
 | the unsat proof at 4.585 um under the rules only, at the four heights of the list | 62 to 91 s, from earlier runs of the same model |
-| the size search over the plan's 20 sizes (`--search --jobs 5`, five cores, at ba8ca0d) | 3 min 16 s, 19 to 95 s for one size |
-| the least pitch with the floorplan and channels (`--least 4.585 5.28`, nine solves, at ba8ca0d) | 126 to 162 s at each height |
-| a 3 by 2 tile of the bit cell through the kit's three DRC decks | 10 to 15 s for each size, at bffac66 |
+| the size search over the plan's 20 sizes (`--search --jobs 4`, four cores, at b94965d) | 3 min 56 s, 17 to 106 s for one size |
+| the least pitch with the floorplan and channels (`--least 4.585 5.28`, nine solves, at b94965d) | 128 to 190 s at each height |
+| one size of the tile study: `gusset place --free-tracks`, then the tile through the kit's three DRC decks (four sizes at a time, at b94965d) | 13 to 53 s to solve and draw, 10 to 17 s for the decks |
