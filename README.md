@@ -97,12 +97,12 @@ CI must finish within 60 minutes on a machine with two cores. Simulation with th
 
 | step | budget on two cores | measured wall time | cores | run that measured it |
 |---|---|---|---|---|
-| installs | 2 min | 18 s | 2 | `.ci/run` on a clean clone of commit 53e9911 beside a copy of shared/, with an empty HOME, held to two cores of the 8-core session machine with taskset while other runs used up to four of the remaining cores; 445 s in all, exit 0 |
-| unit tests and solver proofs | 3 min | 2 min 44 s (321 tests, 164 s); the longest test is the bit cell's rules-only proofs at 4.59 and 4.585 um, which run side by side and took 106 s in an earlier run in the working copy | 2 | the same run |
-| build and extract every slice and the array | 3 min | 11 s for `make slices` (the bit cell's joint solve and drawing 8.7 s, the taps under 1 s each); `signoff extract signoff/slices.toml gus_bit1r1w` 2.0 s, run apart in the working copy; the array is not built yet | 2 | the same run, and the working copy at 53e9911 |
+| installs | 2 min | 20 s | 2 | `.ci/run` on a clean clone of commit 46bb3ff beside a copy of shared/, with an empty HOME, held to two cores of the otherwise idle 8-core session machine with taskset; 416 s in all, exit 0 |
+| unit tests and solver proofs | 3 min | 2 min 55 s (323 tests, 175 s); the longest test is the bit cell's rules-only proofs at 4.59 and 4.585 um, which run side by side and took 106 s in an earlier run in the working copy | 2 | the same run |
+| build and extract every slice and the array | 3 min | 18 s for `make slices` (the bit cell's joint solve and drawing 15.2 s, the taps under 1 s each); `signoff extract signoff/slices.toml gus_bit1r1w` 2.0 s, run apart in the working copy at 53e9911; the array is not built yet | 2 | the same run |
 | characterise four slices at three corners | 14 min | not run yet | | |
 | array timing model | 1 min | not run yet | | |
-| `signoff run signoff/slices.toml`, with faults | 10 min | 4 min 12 s, of which 199 s is the `pitch_too_small` fault (its rules-only proof) | 2 | the same run |
+| `signoff run signoff/slices.toml`, with faults | 10 min | 3 min 23 s, of which 159 s is the `pitch_too_small` fault (its rules-only proof) | 2 | the same run |
 | `signoff run signoff/rf16x8.toml`, with short-window benches | 8 min | not run yet | | |
 | OpenROAD flow of the block | 4 min | not run yet | | |
 | `signoff run signoff/regfile.toml` | 5 min | not run yet | | |
