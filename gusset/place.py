@@ -126,6 +126,25 @@ class Z3Model:
     def add(self, *constraints):
         self.solver.add(*constraints)
 
+    def check(self):
+        """True when sat and False when unsat; unknown, a hit limit or an exception is a PlaceError."""
+        started = time.monotonic()
+        try:
+            result = self.solver.check()
+        except z3.Z3Exception as error:
+            raise PlaceError(f"{self.cell.name}: z3 failed ({error}) at {self.size_text()}") from None
+        self.seconds = time.monotonic() - started
+        self.rlimit_used = _statistic(self.solver.statistics(), "rlimit count")
+        if result == z3.unknown:
+            reason = self.solver.reason_unknown()
+            raise PlaceError(f"{self.cell.name}: z3 gave unknown ({reason}) at {self.size_text()} after rlimit "
+                             f"count {self.rlimit_used}; the limit is {self.rlimit}")
+        return result == z3.sat
+
+    def size_text(self):
+        grid = self.rules.grid
+        return f"{self.frame.width * grid:.3f} by {self.frame.height * grid:.3f} um"
+
 
 class PlacementModel(Z3Model):
     def __init__(self, cell, template, kit=None, rules=None, pitch=None, height=None, sensitive=None,
@@ -684,20 +703,8 @@ class PlacementModel(Z3Model):
 
     # solving
     def solve(self):
-        started = time.monotonic()
-        try:
-            result = self.solver.check()
-        except z3.Z3Exception as error:
-            raise PlaceError(f"{self.cell.name}: z3 failed ({error})") from None
-        self.seconds = time.monotonic() - started
-        self.rlimit_used = _statistic(self.solver.statistics(), "rlimit count")
-        if result == z3.unsat:
+        if not self.check():
             return None
-        if result == z3.unknown:
-            reason = self.solver.reason_unknown()
-            raise PlaceError(f"{self.cell.name}: z3 gave unknown ({reason}) at "
-                             f"{self.frame.width * self.rules.grid:.3f} by {self.frame.height * self.rules.grid:.3f} um "
-                             f"after rlimit count {self.rlimit_used}; the limit is {self.rlimit}")
         return self._extract(self.solver.model())
 
     def _extract(self, model):
@@ -1146,24 +1153,6 @@ class MatrixPlacement(Z3Model):
                     self.add(z3.Implies(condition, apart(first.box, second.box, distance)))
 
     # solving
-    def check(self):
-        started = time.monotonic()
-        try:
-            result = self.solver.check()
-        except z3.Z3Exception as error:
-            raise PlaceError(f"{self.cell.name}: z3 failed ({error}) at {self.size_text()}") from None
-        self.seconds = time.monotonic() - started
-        self.rlimit_used = _statistic(self.solver.statistics(), "rlimit count")
-        if result == z3.unknown:
-            reason = self.solver.reason_unknown()
-            raise PlaceError(f"{self.cell.name}: z3 gave unknown ({reason}) at {self.size_text()} after rlimit "
-                             f"count {self.rlimit_used}; the limit is {self.rlimit}")
-        return result == z3.sat
-
-    def size_text(self):
-        grid = self.rules.grid
-        return f"{self.frame.width * grid:.3f} by {self.frame.height * grid:.3f} um"
-
     def value(self, model, expr):
         if isinstance(expr, int):
             return expr
