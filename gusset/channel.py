@@ -2,7 +2,8 @@
 
 import z3
 
-from .place import STORAGE, SUPPLIES, PlaceError, band_of_channel, band_of_row, channel_zone
+from .place import RLIMIT, STORAGE, SUPPLIES, MatrixPlacement, PlaceError, band_of_channel, band_of_row, \
+    channel_zone
 
 WIDE = "rail"
 
@@ -111,6 +112,33 @@ class ChannelModel:
         r = self.rules
         return max(r.v1 // 2 + r.v1_end, r.cnt // 2 + r.m1_end)
 
+    @property
+    def least_metal2(self):
+        """Least length of a Metal2 or Metal3 piece of Mn.a width that holds Mn.d."""
+        r = self.rules
+        return _ceil_div(r.m2_area / r.grid ** 2, r.m2_width)
+
+    def _join(self, net, ends, present):
+        """A Metal3 join of one net over the given (condition, x) ends, each a Via2, drawn when present holds.
+
+        It is Mn.d long at least and ends at the cap of its first or its last via, so it only grows past the
+        vias where the area rule asks it to.
+        """
+        p = self.p
+        r = self.rules
+        frame = self.frame
+        half = r.m2_width // 2
+        cap = r.v2 // 2 + r.v2_end
+        y, left, right = p.int(f"join_{net}"), p.int(f"join_left_{net}"), p.int(f"join_right_{net}")
+        p.add(z3.Implies(present, z3.And(y - half >= r.m2_edge - half, y + half <= frame.height - r.m2_edge + half,
+                                         left >= r.m2_edge - half, right <= frame.width - r.m2_edge + half,
+                                         right - left >= self.least_metal2)))
+        p.add(*[z3.Implies(condition, z3.And(left <= x - cap, right >= x + cap)) for condition, x in ends])
+        p.add(z3.Implies(present, z3.Or(p.any(z3.And(condition, left == x - cap) for condition, x in ends),
+                                        p.any(z3.And(condition, right == x + cap) for condition, x in ends))))
+        p.shape("Metal3", net, (left, y - half, right, y + half), present)
+        return y
+
     def _metal2(self, net, x, low, high, present=None, pin=False):
         half = self.rules.m2_width // 2
         return self.p.shape("Metal2", net, (x - half, low, x + half, high), present, pin=pin)
@@ -121,7 +149,7 @@ class ChannelModel:
         frame = self.frame
         cap = r.v2 // 2 + r.v2_end
         low, high = self.p.int(f"{name}_low"), self.p.int(f"{name}_high")
-        least = _ceil_div(r.m2_area / r.grid ** 2, r.m2_width)
+        least = self.least_metal2
         self.p.least_of(low, [(self.p.true(), end - cap) for end in ends])
         self.p.add(z3.Implies(present, z3.And(high - low >= least, low >= r.m2_edge - r.m2_width // 2,
                                               high <= frame.height - r.m2_edge + r.m2_width // 2)))
@@ -170,9 +198,6 @@ class ChannelModel:
         p = self.p
         r = self.rules
         frame = self.frame
-        half3 = r.m2_width // 2
-        cap = r.v2 // 2 + r.v2_end
-        least = _ceil_div(r.m2_area / r.grid ** 2, r.m2_width)
         self.track = {}
         for net in self.bitline_nets:
             track = p.int(f"track_{net}")
@@ -182,32 +207,20 @@ class ChannelModel:
             self.track[net] = track
             self._metal2(net, track, 0, frame.height, pin=True)
 
-            join_y = p.int(f"join_{net}")
-            left, right = p.int(f"join_left_{net}"), p.int(f"join_right_{net}")
-            offs = []
-            for index, region in enumerate(region for region in p.regions
-                                           if region.net == net and region.contact is not None):
+            # a contact off its track rises to a Metal3 join that reaches the track
+            contacts = [region for region in p.regions if region.net == net and region.contact is not None]
+            offs = [z3.Not(p.bool(f"under_{net}_{index}")) for index in range(len(contacts))]
+            joined = p.any(offs)
+            join_y = self._join(net, [(joined, track)] + [(off, region.contact) for off, region in
+                                                          zip(offs, contacts)], joined)
+            for index, (off, region) in enumerate(zip(offs, contacts)):
                 x, cy = region.contact, region.cy
                 self._pad(net, x, cy, zone=(band_of_row(region.row),) * 2)
                 self._via("Via1", net, x, cy)
-                under = p.bool(f"under_{net}_{index}")
-                p.add(z3.Implies(under, x == track))
-                off = z3.Not(under)
-                offs.append((off, x))
+                p.add(z3.Or(off, x == track))
                 low, high = self._vertical(f"bitline_{net}_{index}", x, [cy, join_y], off)
                 self._metal2(net, x, low, high, off)
                 self._via("Via2", net, x, join_y, off)
-            joined = p.any(off for off, _ in offs)
-            p.add(z3.Implies(joined, z3.And(join_y - half3 >= r.m2_edge - r.m2_width // 2,
-                                            join_y + half3 <= frame.height - r.m2_edge + r.m2_width // 2,
-                                            left >= r.m2_edge - r.m2_width // 2,
-                                            right <= frame.width - r.m2_edge + r.m2_width // 2,
-                                            right - left >= least)))
-            ends = [(joined, track)] + offs
-            p.add(*[z3.Implies(present, z3.And(left <= x - cap, right >= x + cap)) for present, x in ends])
-            p.add(z3.Implies(joined, z3.Or(p.any(z3.And(present, left == x - cap) for present, x in ends),
-                                           p.any(z3.And(present, right == x + cap) for present, x in ends))))
-            p.shape("Metal3", net, (left, join_y - half3, right, join_y + half3), joined)
             self._via("Via2", net, track, join_y, joined)
 
     # wordlines
@@ -345,26 +358,16 @@ class ChannelModel:
                 low, high = self._vertical(f"jumper_{name}", x, [y, line], present)
                 self._metal2(net, x, low, high, present)
                 self._via("Via2", net, x, line, present)
-        half = r.m2_width // 2
-        cap = r.v2 // 2 + r.v2_end
-        least = _ceil_div(r.m2_area / r.grid ** 2, r.m2_width)
         for net in self.spine_nets:
             exits = [value for key, value in sorted(self.exits.items(), key=lambda item: str(item[0]))
                      if key[0] == net]
-            join_y, left, right = p.int(f"join_{net}"), p.int(f"join_left_{net}"), p.int(f"join_right_{net}")
             x = p.int(f"spine_x_{net}")
             p.add(x >= r.m2_edge, x <= frame.width - r.m2_edge)
-            p.add(join_y - half >= r.m2_edge - half, join_y + half <= frame.height - r.m2_edge + half,
-                  left >= r.m2_edge - half, right <= frame.width - r.m2_edge + half, right - left >= least)
+            join_y = self._join(net, [(p.true(), x)] + [(present, exit_x) for present, exit_x, _ in exits], p.true())
             for number, (present, exit_x, y) in enumerate(exits):
                 low, high = self._vertical(f"stack_{net}_{number}", exit_x, [y, join_y], present)
                 self._metal2(net, exit_x, low, high, present)
                 self._via("Via2", net, exit_x, join_y, present)
-            ends = [(p.true(), x)] + [(present, exit_x) for present, exit_x, _ in exits]
-            p.add(*[z3.Implies(present, z3.And(left <= end - cap, right >= end + cap)) for present, end in ends])
-            p.add(z3.Or(p.any(z3.And(present, left == end - cap) for present, end in ends),
-                        p.any(z3.And(present, right == end + cap) for present, end in ends)))
-            p.shape("Metal3", net, (left, join_y - half, right, join_y + half))
             self._via("Via2", net, x, join_y)
             lines = [self.line_y[f"{net}{index}"] for index in range(4)]
             low, high = self._vertical(f"spine_{net}", x, [join_y] + lines, p.true())
@@ -407,8 +410,7 @@ class ChannelModel:
 
     def _spacing_rules(self):
         r = self.rules
-
-        run = self.rules.steps(1.0)
+        run = r.steps(1.0)
 
         def metal1(first, second):
             # M1.e holds against a rail only for a parallel run over 1 um, so a shape of a fixed, shorter
@@ -440,7 +442,6 @@ def _ceil_sqrt(area):
 def joint_model(cell, template, rules, floorplan, pitch=None, height=None, tracks=None, wordlines=None,
                 rlimit=None, placed=None):
     """The placement and channel model of one slice in one z3 solver, ready to check."""
-    from .place import RLIMIT, MatrixPlacement
     placement = MatrixPlacement(cell, template, rules, floorplan, pitch, height,
                                 rlimit=RLIMIT if rlimit is None else rlimit).build()
     if placed is not None:
@@ -487,7 +488,6 @@ def two_stage(cell, template, rules, floorplan, pitch=None, height=None, tracks=
     still a proof, because dropping the channels can only turn unsat into sat, but a second stage that
     cannot route says nothing about the size: another placement of the same floorplan may route.
     """
-    from .place import RLIMIT, MatrixPlacement
     limit = RLIMIT if rlimit is None else rlimit
     first = MatrixPlacement(cell, template, rules, floorplan, pitch, height, rlimit=limit).build()
     first.spacing({"GatPoly": rules.gate_space})

@@ -113,7 +113,7 @@ class _Reader:
         if not isinstance(value, list) or not all(isinstance(name, str) for name in value):
             self.fail(key, f"must be a list of {what}")
         if not value:
-            self.fail(key, f"must name at least one {what[:-1]}")
+            self.fail(key, f"must name at least one {what.split()[0]}")
         for name in value:
             if name not in self.devices:
                 self.fail(key, f"no device {name} in {self.cell.name}{_hint(name, self.devices)}")

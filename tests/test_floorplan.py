@@ -116,7 +116,7 @@ def test_unreadable(cells, case, start):
     ("bit", "chains_empty", "row[0].chains", "must be a list of chains, each a list of device names"),
     ("bit", "chain_not_list", "row[0].chains[0]", "must be a list of device names"),
     ("bit", "chain_not_strings", "row[0].chains[1]", "must be a list of device names"),
-    ("bit", "chain_empty", "row[0].chains[1]", "must name at least one device name"),
+    ("bit", "chain_empty", "row[0].chains[1]", "must name at least one device"),
     ("bit", "unknown_device", "row[0].chains[0]", "no device MN9 in gus_bit1r1w"),
     ("bit", "wrong_case", "row[0].chains[0]", "no device mn3 in gus_bit1r1w (did you mean MN3?)"),
     ("bit", "device_twice_in_chain", "row[0].chains[0]", "MN3 is already in row[0].chains[0]"),
@@ -133,7 +133,7 @@ def test_unreadable(cells, case, start):
     # columns
     ("bit", "gates_missing", "column[0].gates", "missing from the column"),
     ("bit", "gates_not_list", "column[0].gates", "must be a list of device names"),
-    ("bit", "gates_empty", "column[0].gates", "must name at least one device name"),
+    ("bit", "gates_empty", "column[0].gates", "must name at least one device"),
     ("bit", "one_gate", "column[0].gates",
      "must name at least two gates, because every gate is a column of its own anyway"),
     ("bit", "unknown_gate", "column[0].gates", "no device MX0 in gus_bit1r1w"),
