@@ -41,15 +41,15 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 
 The bit cell `gus_bit1r1w` and the three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated. In `signoff run signoff/slices.toml` the bit cell passes drc, lvs, pex, lef and original, logic at tt, ss and ff, and the four parked-bitline spec rows on its extracted netlist, and the taps pass drc, lvs, pex and lef. The run ends in SIGNOFF OPEN, not a sign-off, because the row-end tap's logic item waits for its tie bench (`signoff/pending`). The `pitch_too_small` fault is caught.
 
-The bit cell is drawn at the template's 5.28 by 5.04 um. Its LEF is that size, 26.61 um2, against 30.84 um2 for the kit's unhardened sg13g2_dlhq_1 latch (8.16 by 3.78 um in the kit's LEF), 14% less. The sign-off run's area figure for the cell, 30.586 um2, is the box around every drawn layer, which includes the NWell and pSD that reach past the cell's edges to merge with its neighbours'. Every sensitive pair keeps at least the 2.0 um node spacing: X0 with X2 and X1 with X3 at exactly 2.000 um, and the mixed pairs at 3.13 to 4.42 um (`build/place/gus_bit1r1w.json` of `gusset build` at commit 44bd355; `tests/test_build.py` measures two pairs again on the GDS).
+The bit cell is drawn at the template's 5.28 by 5.04 um. Its LEF is that size, 26.61 um2, against 30.84 um2 for the kit's unhardened sg13g2_dlhq_1 latch (8.16 by 3.78 um in the kit's LEF), 14% less. The sign-off run's area figure for the cell, 30.586 um2, is the box around every drawn layer, which includes the NWell and pSD that reach past the cell's edges to merge with its neighbours'. Every sensitive pair keeps at least the 2.0 um node spacing: X0 with X2 and X1 with X3 at exactly 2.000 um, and the mixed pairs at 2.46 to 4.07 um (`build/place/gus_bit1r1w.json` of `gusset build` at commit d5ba265; `tests/test_build.py` measures two pairs again on the GDS).
 
-These figures are from runs at commit 44bd355, each on one core of the 8-core session machine while other runs used four more:
+These figures are from runs at commit d5ba265 (the rules-only one at 791072e, with the same model), each on one core of the 8-core session machine:
 
 | run | result | rlimit count | wall time |
 |---|---|---|---|
-| joint placement and channel model at 5.28 by 5.04 um with the template's tracks (`gusset build gus_bit1r1w`) | routed | 12,215,020 | 5.1 s to build the model, 12.6 s to solve |
-| placement alone with the floorplan at the same size (the first stage of `channel.two_stage`) | placed | 786,661 | 1.1 s to build, 0.5 s to solve |
-| rows under the rules alone at the same size (`gusset place gus_bit1r1w --rules-only`) | placed | 57,454,481 | 61.3 s, at commit 791072e |
+| joint placement and channel model at 5.28 by 5.04 um with the template's tracks (`gusset build gus_bit1r1w`) | routed | 9,856,191 | 5.9 s to build the model, 9.3 s to solve |
+| placement alone with the floorplan at the same size (the first stage of `channel.two_stage`) | placed | 786,661 | 1.3 s to build, 0.7 s to solve |
+| rows under the rules alone at the same size (`gusset place gus_bit1r1w --rules-only`) | placed | 57,454,481 | 61.3 s |
 
 The two least pitches are separate limits (design review H2). Under the rules alone the rows fit from 4.59 um at every height of the list, and 4.585 um is unsat (proved, rlimit count 90,669,178 at 5.04 um in the CI run at 53e9911, a model this work left unchanged since). With the floorplan and its channels the joint model, with free bitline and wordline tracks, routes from 5.20 um at 5.04 um and from 5.15 um at the other heights. The least pitches with the floorplan come from `gusset place gus_bit1r1w --least 4.585 5.28 --height H` at commit b94965d, four heights side by side on four cores while the size search used four others, 128 to 190 s each. The rules-only ones come from the earlier runs of the same model (`--rules-only --least 4.585 4.59` at each height, 62 to 91 s for each proof), which this work left unchanged.
 
@@ -85,7 +85,7 @@ The size search (`gusset place gus_bit1r1w --search --jobs 4` at commit b94965d,
 | 6.72 um | 6.30 um | 42.34 um2 | routed | 18,437,900 | 8,816,666 | 30.0 s |
 | 7.20 um | 6.30 um | 45.36 um2 | routed | 14,942,199 | 11,900,204 | 33.9 s |
 
-Outside CI, a 3 by 2 tile of the bit cell, its second row mirrored about the shared rail as the array mirrors it, went through the kit's three KLayout DRC decks (run as the sign-off command runs them, one thread each) at each of the 20 sizes above, drawn by `gusset place --free-tracks` at commit b94965d on four cores. The tile also carried the four write wordlines on Metal3 across it, as the tiler will draw them, and the Via2 of each column position on the cell's spine. With three columns that places the vias of WWL0 to WWL2, so the cell at the template's size, drawn by `gusset build` at commit 44bd355, went through the decks as a 3 by 2 tile and as a 4 by 2 tile, which places all four. No tile showed a violation. The density rules were not run, because they do not apply to a lone tile.
+Outside CI, a 3 by 2 tile of the bit cell, its second row mirrored about the shared rail as the array mirrors it, went through the kit's three KLayout DRC decks (run as the sign-off command runs them, one thread each) at each of the 20 sizes above, drawn by `gusset place --free-tracks` at commit b94965d on four cores. The tile also carried the four write wordlines on Metal3 across it, as the tiler will draw them, and the Via2 of each column position on the cell's spine. With three columns that places the vias of WWL0 to WWL2, so the cell at the template's size, drawn by `gusset build` at commits 44bd355 and d5ba265, went through the decks as a 3 by 2 tile (44bd355) and as a 4 by 2 tile (both), which places all four. No tile showed a violation. The density rules were not run, because they do not apply to a lone tile.
 
 ## Open items
 
@@ -111,7 +111,7 @@ These are wall times of runs outside CI, each on one core of the 8-core session 
 
 | run | wall time |
 |---|---|
-| the bit cell's joint model at the template's size (`gusset place gus_bit1r1w`) | 17.7 s (5.1 s to build the model, 12.6 s to solve), at 44bd355 |
+| the bit cell's joint model at the template's size (`gusset place gus_bit1r1w`) | 15.2 s (5.9 s to build the model, 9.3 s to solve), at d5ba265 |
 | the bit cell under the rules only at 5.28 by 5.04 um | 61.3 s, at 791072e |
 | the unsat proof at 4.585 um under the rules only, at the four heights of the list | 62 to 91 s, from earlier runs of the same model |
 | the size search over the plan's 20 sizes (`--search --jobs 4`, four cores, at b94965d) | 3 min 56 s, 17 to 106 s for one size |
