@@ -6,7 +6,7 @@ SLICES := gus_tap_row gus_tap_column gus_tap_corner gus_bit1r1w
 VENV := .venv/.installed
 PIP := .venv/bin/pip --quiet --disable-pip-version-check
 
-.PHONY: all slices place views check test signoff pending clean
+.PHONY: all slices place views verilog check test signoff pending clean
 
 all: slices
 
@@ -29,6 +29,10 @@ slices: $(VENV)
 # the bit cell's placement and channels at the template's size, without drawing the views; unsat or unknown fails
 place: $(VENV)
 	$(GUSSET) place gus_bit1r1w --template $(TEMPLATE)
+
+# the bit cell's Verilog with specify, from build/lib/{ff,tt,ss}; the characteriser writes those libraries
+verilog: $(VENV)
+	$(GUSSET) verilog gus_bit1r1w
 
 # committed copies of the built LEF views
 views: slices

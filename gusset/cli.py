@@ -1,4 +1,4 @@
-"""gusset command line: `gusset build CELL` and `gusset place CELL`."""
+"""gusset command line: `gusset build CELL`, `gusset place CELL` and `gusset verilog CELL`."""
 
 import argparse
 import json
@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import channel, draw, floorplan as floorplan_module, kit as kit_module, netlist, place, \
     template as template_module
+from .char import liberty_read, verilog
 from .rules import RuleError, Rules
 from .views import lef
 
@@ -20,7 +21,8 @@ SEARCH_HEIGHTS = (5.04, 5.46, 5.88, 6.30)
 SEARCH_LABELS = ("rows unsat (proved)", "floorplan unsat (proved)", "routed")
 
 ERRORS = (place.PlaceError, draw.DrawError, netlist.NetlistError, template_module.TemplateError,
-          kit_module.KitError, floorplan_module.FloorplanError, RuleError)
+          kit_module.KitError, floorplan_module.FloorplanError, RuleError, liberty_read.LibertyError,
+          verilog.VerilogError)
 
 
 class BuildError(Exception):
@@ -277,10 +279,16 @@ def main(argv=None):
     place_parser.add_argument("--jobs", type=int, default=1, help="sizes of the search solved at once")
     place_parser.add_argument("--least", nargs=2, type=float, metavar=("LOW", "HIGH"),
                               help="least pitch between an unsat LOW and a fitting HIGH, at the given height")
+    verilog_parser = commands.add_parser("verilog", help="write a slice's Verilog with specify from its Liberty")
+    verilog_parser.add_argument("cell")
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
             build(args.cell, args.template)
+            return 0
+        if args.command == "verilog":
+            path = verilog.write(args.cell)
+            print(f"{args.cell}: {path} from the {', '.join(verilog.CORNERS)} Liberty")
             return 0
         setup = Setup(args.cell, args.template)
         if args.search:

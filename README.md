@@ -9,7 +9,7 @@ make          # set up .venv from requirements.txt and build the library for the
 make check    # run the tests, build every slice and run the sign-off
 ```
 
-The default template is `templates/sg13g2.toml`, and every built view goes under `build/`. `make` creates the virtual environment it needs, and `make slices` fails when any slice fails to build. One slice can be built on its own, for example `.venv/bin/gusset build gus_bit1r1w`. `gusset place gus_bit1r1w` solves the bit cell without writing its views, and `doc/generator.rst` describes the model, its options and every rule it holds. CI runs `.ci/run`, which installs what these commands need and then calls `make check`.
+The default template is `templates/sg13g2.toml`, and every built view goes under `build/`. `make` creates the virtual environment it needs, and `make slices` fails when any slice fails to build. One slice can be built on its own, for example `.venv/bin/gusset build gus_bit1r1w`. `gusset place gus_bit1r1w` solves the bit cell without writing its views, and `doc/generator.rst` describes the model, its options and every rule it holds. `make verilog` writes the bit cell's Verilog with its specify block to `build/verilog/`, and it needs the characterised Liberty of all three corners in `build/lib/` first. CI runs `.ci/run`, which installs what these commands need and then calls `make check`.
 
 ## Tools
 
