@@ -4,9 +4,10 @@ GUSSET ?= .venv/bin/gusset
 TEMPLATE ?= templates/sg13g2.toml
 SLICES := gus_tap_row gus_tap_column gus_tap_corner gus_bit1r1w
 VENV := .venv/.installed
+JOBS ?= 2
 PIP := .venv/bin/pip --quiet --disable-pip-version-check
 
-.PHONY: all slices place views verilog check test signoff pending clean
+.PHONY: all slices place char views verilog check test signoff pending clean
 
 all: slices
 
@@ -34,9 +35,21 @@ place: $(VENV)
 verilog: $(VENV)
 	$(GUSSET) verilog gus_bit1r1w
 
-# committed copies of the built LEF views
-views: slices
+# The bit cell is characterised on the netlist that the sign-off extracts, and its Verilog is
+# written from the Liberty afterwards, so the specify values come from the tables.
+char: $(VENV)
+	@start=$$(date +%s); \
+	signoff extract signoff/slices.toml gus_bit1r1w && \
+	$(GUSSET) char gus_bit1r1w --jobs $(JOBS) && \
+	$(GUSSET) verilog gus_bit1r1w; status=$$?; \
+	echo "char: $$(( $$(date +%s) - start )) s on $(JOBS) jobs"; exit $$status
+
+# committed copies of the built views, which the sign-off's rebuilt check compares
+views: slices char
+	@mkdir -p lef liberty verilog
 	@for lef in build/lef/*.lef; do cp $$lef lef/; done
+	@for lib in build/lib/*/*.lib; do cp $$lib liberty/; done
+	@for model in build/verilog/*.v; do cp $$model verilog/; done
 
 test: $(VENV)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q -rP tests; status=$$?; \
@@ -51,9 +64,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The sign-off reads the GDS that slices writes, so the steps of check never run in parallel.
+# The sign-off reads the GDS that slices writes and the views that char writes, so the steps
+# of check never run in parallel.
 .NOTPARALLEL: check
-check: pending test slices signoff
+check: pending test slices char signoff
 
 clean:
 	rm -rf build

@@ -1,7 +1,9 @@
 // gus_bit1r1w: DICE bit cell with one write port and one differential read port.
 // The cell is a latch that is transparent while WWL is high and takes WBL, with WBL_B as its complement.
-// The read bitlines are open drain: while RWL is high, RBL is pulled low for a stored 0 and RBL_B for a stored 1,
-// and the read-mux slice restores the high side. Parked bitlines (both high) write nothing, and both low is undefined.
+// While RWL is high the cell pulls RBL low for a stored 0 and RBL_B low for a stored 1, and the read mux's
+// cross-coupled pMOS pair pulls the other bitline high, so RBL reads the stored value and RBL_B its complement.
+// The model includes that pair, as the sign-off fixture does. Parked bitlines (both high) write nothing,
+// and both low is undefined.
 
 module gus_bit1r1w (WWL, RWL, WBL, WBL_B, RBL, RBL_B, VDD, VSS);
     input WWL, RWL, WBL, WBL_B;
@@ -17,6 +19,6 @@ module gus_bit1r1w (WWL, RWL, WBL, WBL_B, RBL, RBL_B, VDD, VSS);
         else if (WWL && !WBL)
             stored <= 1'bx;
 
-    assign RBL   = (RWL && !stored) ? 1'b0 : 1'bz;
-    assign RBL_B = (RWL &&  stored) ? 1'b0 : 1'bz;
+    assign RBL   = RWL ?  stored : 1'bz;
+    assign RBL_B = RWL ? !stored : 1'bz;
 endmodule

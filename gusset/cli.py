@@ -259,6 +259,22 @@ def build(cell_name, template_path="templates/sg13g2.toml", root=".", quiet=Fals
         print(f"{cell_name}: drawn, {gds}, {lef_path} ({time.monotonic() - started:.1f} s)")
 
 
+def characterise_command(cell, corners, jobs):
+    from .char.ngspice import CharError
+    from .char.run import characterise
+    try:
+        written, seconds, runs = characterise(cell, corners, jobs)
+    except CharError as error:
+        print(f"gusset char: {error}", file=sys.stderr)
+        return 1
+    for key, value in sorted(runs.items()):
+        print(f"  {key}: {value:.1f} s")
+    for path in written:
+        print(f"{cell}: wrote {path}")
+    print(f"{cell}: characterised in {seconds:.1f} s on {jobs} job(s)")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gusset")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -281,8 +297,14 @@ def main(argv=None):
                               help="least pitch between an unsat LOW and a fitting HIGH, at the given height")
     verilog_parser = commands.add_parser("verilog", help="write a slice's Verilog with specify from its Liberty")
     verilog_parser.add_argument("cell")
+    char_parser = commands.add_parser("char", help="characterise one slice into Liberty at the sign-off corners")
+    char_parser.add_argument("cell")
+    char_parser.add_argument("--corners", nargs="+", help="corner names of signoff/slices.toml (default: all)")
+    char_parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
     try:
+        if args.command == "char":
+            return characterise_command(args.cell, args.corners, args.jobs)
         if args.command == "build":
             build(args.cell, args.template)
             return 0

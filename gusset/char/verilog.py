@@ -278,6 +278,14 @@ class Corners:
             values.append(table.at(row, column))
         return values
 
+    def has_table(self, key, table_name):
+        """Whether every corner has the table; some but not all is an error."""
+        present = {corner: bool(self.arcs[corner][key].subgroups(table_name)) for corner in CORNERS}
+        if len(set(present.values())) > 1:
+            corner = next(corner for corner, there in present.items() if not there)
+            raise self.fail(corner, key, f"no {table_name} table, which the other corners have")
+        return present["tt"]
+
     def negative(self, values):
         """The first corner of a triple whose value is negative, or None."""
         return next((corner for corner, value in zip(CORNERS, values) if value < 0), None)
@@ -367,10 +375,13 @@ def _path_lines(corners):
         condition = _condition(corners, key)
         if timing_type == "three_state_enable":
             disable_key = (pin_name, related, "three_state_disable", when)
-            if disable_key in order:
+            if disable_key in order and corners.has_table(disable_key, "cell_fall"):
                 # The enable only takes the output through Z, so 0-to-1 and 1-to-0 repeat Z-to-1 and Z-to-0.
                 zero_off, one_off = _delay(corners, disable_key, "cell_rise"), _delay(corners, disable_key, "cell_fall")
                 delays = [rise, fall, zero_off, rise, one_off, fall]
+            elif disable_key in order:
+                # An open-drain output only turns off from 0, so its one turn-off delay is the 0-to-Z one.
+                delays = [rise, fall, _delay(corners, disable_key, "cell_rise")]
             path = f"({related} => {pin_name})"
         elif timing_type == "combinational":
             sense = corners.attribute(key, "timing_sense")
