@@ -36,7 +36,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - The tap slices have no signal pin, so the logic and arcs checks have nothing to judge on them.
      - low
      - Every tap variant gets a ``bench``, a ``reason`` and a binding spec row for its well and substrate ties, and is left out of characterisation.
-     - Tap spec rows in ``signoff/slices.toml``. Not written yet (``brief:bench:gus_tap_ties``).
+     - Tie spec rows of the three taps in ``signoff/slices.benches.toml``, measured on each GDS by ``gusset.check.ties`` and tested in ``tests/test_ties.py``. Each tap's bench stands in for its logic item, and every row passes in ``signoff run signoff/slices.toml --only logic,arcs,spec``.
    * - L1
      - With WE low the write bitlines still carried WD. A strike on a wordline-driver node, its CPL AND or WE pulses one WWL[r][j], and all eight bits of that word take WD.
      - high
