@@ -41,7 +41,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - With WE low the write bitlines still carried WD. A strike on a wordline-driver node, its CPL AND or WE pulses one WWL[r][j], and all eight bits of that word take WD.
      - high
      - WBL and WBL_B are parked high whenever no write is under way. The bit cell's access devices are sized so that a WWL pulse on parked bitlines cannot pull a low node past the trip point. The bitline drive and the wordline enable come from two separate write-enable flip-flops placed apart (see R3).
-     - Spec row of ``gus_bit1r1w`` in ``signoff/slices.toml`` with ``benches/bit_parked.sp``. It holds WBL = WBL_B = VDD, pulses WWL high for 5 ns and checks that each stored value survives, at tt, ss and ff, at -40 C and 125 C. ``benches/run_parked.py`` repeats it at sf and fs. They pass on the extracted cell in ``signoff run signoff/slices.toml`` (both hold values 1.08 V and both low values 0.276 V at the rows' worst point), and ``benches/run_parked.py`` passes on the schematic. Words corrupted per strike come with the release 3 strike list (``brief:release3:strike_list``).
+     - Spec row of ``gus_bit1r1w`` in ``signoff/slices.toml`` with ``benches/bit_parked.sp``. It holds WBL = WBL_B = VDD, pulses WWL high for 5 ns and checks that each stored value survives, at tt, ss and ff, at -40 C and 125 C. ``benches/run_parked.py`` repeats it at sf and fs. They pass on the extracted cell in ``signoff run signoff/slices.toml`` (both hold values 1.08 V and both low values 0.276 V at the rows' worst point), and ``benches/run_parked.py`` passes on the schematic. ``benches/bit_parked_2ns.sp`` repeats the bench with the 2 ns pulse of the fix and has four rows of its own at the same corners and temperatures, which pass on the extracted cell in ``signoff run signoff/slices.toml --only spec`` (both hold values 1.08 V and both low values 0.276 V at the rows' worst point). Words corrupted per strike come with the release 3 strike list (``brief:release3:strike_list``).
    * - L2
      - At ff and -40 C the write pulse ends on the same clock edge that launches the next WA and WD. The old word can take the new data, or a word can be written in a cycle with we low.
      - high
