@@ -39,7 +39,7 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 
 ## Status
 
-The bit cell `gus_bit1r1w` and the three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated. In `signoff run signoff/slices.toml` the bit cell passes drc, lvs, pex, lef and original, logic at tt, ss and ff, and the four parked-bitline spec rows on its extracted netlist, and the taps pass drc, lvs, pex and lef. The run ends in SIGNOFF OPEN, not a sign-off, because the row-end tap's logic item waits for its tie bench (`signoff/pending`). The `pitch_too_small` fault is caught.
+The bit cell `gus_bit1r1w` and the three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated. In `signoff run signoff/slices.toml` the bit cell passes drc, lvs, pex, lef and original, logic at tt, ss and ff, and the eight parked-bitline spec rows (WWL pulses of 5 ns and 2 ns) on its extracted netlist. The taps pass drc, lvs, pex and lef, and each tap's tie bench stands in for its logic item. That bench (`gusset.check.ties`) traces the ntap and ptap on the GDS to the labelled rails, and twelve spec rows bind its contact counts, tie areas and unjoined pieces. The run at commit 7804594 ended in SIGNOFF PASS, with arcs, liberty and rebuilt not applicable because there is no Liberty and no rebuilt entry before the characteriser (`brief:char:gus_bit1r1w` and `brief:char:rebuilt` in `signoff/pending`). The `pitch_too_small` fault is caught.
 
 The bit cell is drawn at the template's 5.28 by 5.04 um. Its LEF is that size, 26.61 um2, against 30.84 um2 for the kit's unhardened sg13g2_dlhq_1 latch (8.16 by 3.78 um in the kit's LEF), 14% less. The sign-off run's area figure for the cell, 30.586 um2, is the box around every drawn layer, which includes the NWell and pSD that reach past the cell's edges to merge with its neighbours'. Every sensitive pair keeps at least the 2.0 um node spacing: X0 with X2 and X1 with X3 at exactly 2.000 um, and the mixed pairs at 2.46 to 4.07 um (`build/place/gus_bit1r1w.json` of `gusset build` at commit d5ba265; `tests/test_build.py` measures two pairs again on the GDS).
 
@@ -89,7 +89,7 @@ Outside CI, a 3 by 2 tile of the bit cell, its second row mirrored about the sha
 
 ## Open items
 
-`signoff/pending` is the one list of what is not met yet. Each row is a key and a plain reason. Keys such as `slices:logic:gus_tap_row/*` name sign-off items that are known to fail, and keys starting with `brief:` name parts of the design that are not built yet. CI prints the whole file on every run. A sign-off run whose failures are all on the list ends in SIGNOFF OPEN, which is not a sign-off, and no release is cut while the list holds a row.
+`signoff/pending` is the one list of what is not met yet. Each row is a key and a plain reason. Keys in the sign-off command's own form (`NAME:CHECK` or `NAME:CHECK:ITEM`) name sign-off items that are known to fail, and the list holds none of them now. Keys starting with `brief:` name parts of the design that are not built yet. CI prints the whole file on every run. A sign-off run whose failures are all on the list ends in SIGNOFF OPEN, which is not a sign-off, and no release is cut while the list holds a row.
 
 ## CI budget
 
