@@ -64,10 +64,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# The sign-off reads the GDS that slices writes and the views that char writes, so the steps
-# of check never run in parallel.
+# The tests and the sign-off read the GDS that slices writes and the views that char writes, so
+# the steps of check never run in parallel.
 .NOTPARALLEL: check
-check: pending test slices char signoff
+check: pending slices char test signoff
 
 clean:
 	rm -rf build

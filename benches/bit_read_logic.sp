@@ -9,8 +9,8 @@ xdut wwl rwl wbl wbl_b rbl rbl_b vdd 0 gus_bit1r1w
 * the sign-off fixture: the read mux's restorer pair and three more cells of the column
 XRP0 rbl rbl_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 XRP1 rbl_b rbl vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-CCOLUMN rbl 0 6.07f
-CCOLUMN_B rbl_b 0 5.72f
+CCOLUMN rbl 0 5.78f
+CCOLUMN_B rbl_b 0 5.43f
 
 * write 0, read, release; write 1 with RWL high (write-through), read, release
 vwwl wwl 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 31n 0 31.05n {vdd} 33n {vdd} 33.05n 0)

@@ -31,7 +31,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - The build wrote ``lef/`` and ``verilog/`` in place, so the rebuilt check compared every file with itself. The Verilog was also written before its Liberty existed.
      - medium
      - Every view is built under ``build/``, and ``lef/`` holds committed copies whose first line names the generator. The Verilog is to be written from ``build/lib`` after characterisation, and the rebuilt check is to compare ``lef/``, ``liberty/`` and ``verilog/`` with ``build/``.
-     - Partly covered. ``gusset build`` writes its views under ``build/``. The rebuilt entries and the planted stale LEF come with the characteriser (``brief:char:rebuilt``, ``brief:fault:stale_lef``).
+     - ``gusset build``, ``gusset char`` and ``gusset verilog`` write under ``build/``, and the Verilog is written from ``build/lib`` after characterisation. Three rebuilt entries in ``signoff/slices.toml`` compare ``lef/``, ``liberty/`` and ``verilog/`` with the build, and the ``stale_lef`` fault (``tests/faults/stale_lef.patch``) is caught by rebuilt in ``signoff run signoff/slices.toml``.
    * - O5
      - The tap slices have no signal pin, so the logic and arcs checks have nothing to judge on them.
      - low
@@ -56,7 +56,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - A read of the word being written in the same cycle had no timing arc. The bit cell's Liberty had no path from WWL or WBL to the read bitlines, so ``write_timing_model`` could build no WE-to-RD arc.
      - medium
      - The bit cell's Liberty gets transparent-latch arcs from WWL and from WBL to RBL and RBL_B while RWL is high. WE is a clock of the array model, and its WE-to-RD arc is compared with ngspice on the extracted array.
-     - Not built yet. The Liberty arcs come with the characteriser (``brief:char:gus_bit1r1w``), the model and its comparison with the array (``brief:model:rf16x8``, ``brief:compare:rf16x8_we_rd``), and the write-through bench with the block (``brief:bench:regfile_write_through``).
+     - The bit cell's Liberty has rising_edge arcs from WWL and combinational arcs from WBL to RBL and RBL_B, both when RWL is high, and the arcs check of ``signoff run signoff/slices.toml`` simulates them again at tt, ss and ff. The array model and its comparison (``brief:model:rf16x8``, ``brief:compare:rf16x8_we_rd``) and the write-through bench with the block (``brief:bench:regfile_write_through``) are not built yet.
    * - L5
      - With the pitch one grid step under the least that fits, z3 has to refute every order and flip. It ran into its rlimit and answered unknown instead of unsat.
      - medium
@@ -66,12 +66,12 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - Characterising 51 arcs on 7 by 7 grids with setup and hold searches is about 3,900 runs a corner. A 40-transistor chain took 6.7 s for 20 ns of simulated time with the PSP models, so a ten-minute budget cannot hold.
      - high
      - The characteriser is timed on the bit cell first. Its grids cover only the slews and loads a slice meets in the array, with few points, every point of an arc runs in one ngspice process, and the CI budget is set from that measurement.
-     - Characterisation wall time in the CI budget table of ``README.md``. Not measured yet (``brief:char:gus_bit1r1w``).
+     - The characterisation row of the CI budget table in ``README.md``, measured on the bit cell, and its projection to the four characterised slices. The bit cell's grids are two by two, with the reason in ``doc/characterisation.rst``.
    * - B2
      - ``signoff`` re-simulates every arc at three corners and steps through every input vector (128 for the wordline driver, 256 for the read mux), each for several microseconds of simulated time.
      - high
      - Complementary inputs and one-hot selects are declared with ``legal``, which limits the vectors to the legal ones. Fault entries name CHECK:ITEM, so a fault runs one item only. The budget is set from a measured run.
-     - The row for ``signoff run signoff/slices.toml`` in the CI budget table. The ``legal`` declarations come with the CPL slices (``brief:release1:gus_predec2to4``, ``brief:release1:gus_wldrv``, ``brief:release1:gus_rmux4``).
+     - The row for ``signoff run signoff/slices.toml`` in the CI budget table, measured with the bit cell characterised. The bit cell declares ``legal = "WBL ^ WBL_B"``. The declarations of the CPL slices come with them (``brief:release1:gus_predec2to4``, ``brief:release1:gus_wldrv``, ``brief:release1:gus_rmux4``).
    * - B3
      - The extracted array has about 2,700 transistors, and a 2,088-transistor deck with the PSP models took 13 minutes for 20 ns on one thread. Whole-array benches at three corners, a setup search or an address sweep cannot fit in CI.
      - high
@@ -171,7 +171,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - The nine budget lines added up to exactly 60 minutes, and sixteen separate setup and hold searches of the bit cell's fixture would take about 300 s a corner, most of the characterisation line.
      - high
      - The budget adds up to 50 minutes. Every constraint search of an arc runs in one ngspice process, constraint tables hold only the slews that a slice meets in the array, and the budgets are reset from the first measured slice.
-     - The README's budget table, where each issue that first runs a step records its time. Characterisation is not built yet (``brief:char:gus_bit1r1w``).
+     - The README's budget table, where each issue that first runs a step records its time. The bit cell's setup and hold tables are bisected inside one ngspice process an arc (``gusset/char/bitcell.py``), 8 searches of 12 transients each.
    * - H5
      - The template said guard contacts are drawn at 0.34 um. 5.28 um is no multiple of 0.34 um, so the end contact misses the 0.25 um limit or the gap across an abutment reaches 0.52 um. On the taps the contact step was rounded down and the remainder left at one end: gus_tap_column ended 0.28 um from its edge and two abutted column taps left 0.53 um.
      - medium

@@ -108,7 +108,7 @@ TABLE = """library (a) {
 @pytest.mark.parametrize("body, message", [
     ("", "no cell_rise table"),
     ('cell_rise (t) { index_1 ("1, 2"); }', "no values"),
-    ('cell_rise (none) { values ("1, 2", "3, 4"); }', "no lu_table_template none in the library"),
+    ('cell_rise (none) { values ("1, 2", "3, 4"); }', "no lu_table_template or power_lut_template none in the library"),
     ('cell_rise (t) { index_1 ("2, 1"); values ("1, 2", "3, 4"); }', "index_1 does not increase: 2, 1"),
     ('cell_rise (t) { values ("1, 2", "3, 4"); } cell_rise (t) { values ("1, 2", "3, 4"); }',
      "cell_rise is given 2 times"),

@@ -361,9 +361,11 @@ def _template(table_group):
     if not table_group.args:
         return None
     name = table_group.args[0]
-    found = [group for group in table_group.library().subgroups("lu_table_template") if group.args == (name,)]
+    library = table_group.library()
+    found = [group for kind in ("lu_table_template", "power_lut_template")
+             for group in library.subgroups(kind) if group.args == (name,)]
     if not found:
-        raise table_group.error(f"no lu_table_template {name} in the library")
+        raise table_group.error(f"no lu_table_template or power_lut_template {name} in the library")
     return found[0]
 
 

@@ -1,0 +1,86 @@
+Characterisation
+================
+
+The bit cell's Liberty is measured with ngspice on the netlist that ``signoff extract signoff/slices.toml gus_bit1r1w`` writes, which is the same netlist the sign-off simulates again. ``make char`` runs the extraction, ``gusset char gus_bit1r1w --jobs N`` and ``gusset verilog gus_bit1r1w``. The characteriser takes its corners (tt, ss and ff, with their voltages and temperatures) and the cell's fixture lines from ``signoff/slices.toml``, so both tools see one circuit. It writes ``build/lib/CORNER/gusset_CORNER.lib`` in the units and thresholds of the kit's sg13g2_stdcell Liberty (ns, pF, uA, pW and pJ, delays at 50%, slews from 20% to 80% of VDD), and ``gusset verilog`` then writes ``build/verilog/gus_bit1r1w.v`` with specify values from those tables. ``make views`` copies the built views to ``lef/``, ``liberty/`` and ``verilog/``, and the sign-off's rebuilt check holds the copies equal to the build.
+
+Every arc is one ngspice process, one thread, in its own folder under ``build/char/gus_bit1r1w/CORNER/ARC``. Its points are transients in one control script, each with the sources and loads changed by ``alter``. The constraint searches bisect inside the same process, so a whole setup table costs one model load. A point whose measurement fails, a search that does not bracket its boundary, a figure printed twice or not at all, an ngspice error line or a run at the wrong temperature stops the run with the cell, arc, corner and point named. Nothing is written as a default.
+
+The fixture
+-----------
+
+The bit cell is characterised and signed off with the read mux's cross-coupled minimum pMOS pair (0.15/0.13 um) on RBL and RBL_B, and with the read-bitline capacitance of three more cells of its column. The column is written as two capacitors, 3 x 1.93 fF on RBL and 3 x 1.81 fF on RBL_B, which is the cell's own three-state capacitance as the characteriser measures it at tt. Three instances of the cell would add their leakage to the cell's figure and start in no defined state, so capacitors are used. The characteriser fails when a capacitor differs by more than 10% from three times the capacitance it measures at any corner, so the fixture cannot go stale. The write bitlines carry no fixture, because a load there would be counted into WBL's pin capacitance.
+
+Arcs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 12
+
+   * - arc
+     - what each point does
+     - points
+   * - read
+     - RWL rises. The measured bitline is pulled to the other rail through 10 kohm and released 0.4 ns before the edge, and the other bitline stays where the pair holds it. Every side state that keeps the stored value (WWL low with WBL either way, or WWL high with WBL equal to D) is run, and the slowest gives the table.
+     - 48
+   * - disable
+     - RWL falls while the cell drives a bitline low and a 50 kohm pull to VDD is on it, timed to the bitline's 50% point.
+     - 24
+   * - write_through
+     - WWL rises with RWL high and the opposite value on WBL, timed to each bitline's move.
+     - 8
+   * - data_through
+     - WBL and WBL_B swap with WWL and RWL high, timed to each bitline's move.
+     - 8
+   * - setup, hold
+     - The least data offset to the WWL fall at which the cell works, bisected over -0.4 to 0.6 ns in 10 steps (about 1 ps).
+     - 8 searches each
+   * - inputs
+     - Each input toggled up and down in every state its move allows, for charge over swing and the energy with the outputs still.
+     - 16
+   * - bitline_capacitance
+     - RBL and RBL_B driven by a source with both stacks off, on the cell alone.
+     - 2
+   * - leakage
+     - Every legal idle state, all sources' power averaged from 0.9 to 1.0 us.
+     - 12
+
+Setup is the least offset at which the new value is stored, which means X0 and X1 are more than VDD/2 apart the right way 1.5 ns after WWL falls. Hold is the least offset at which the old value stays stored and neither bitline, read through RWL, moves more than 10% of VDD. The search result is the table value, without rounding. WBL_B switches together with WBL (``legal = "WBL ^ WBL_B"``), so its tables are WBL's with the edges exchanged.
+
+The three-state disable arc has a rise table only. The cell never drives a bitline high, and the fixture's pair holds a high bitline against any weak pull, so a falling bitline after RWL falls is not defined. The delay of the rising one depends on the pull, 50 kohm here, which the sign-off does not simulate (see below).
+
+Internal energy is the energy drawn from VDD over the point's window, less the leakage over that window and less C V^2 of the external load where VDD charges it. A read event gives its whole energy to the measured bitline's table. An input pin's own table holds the energy of a move that changes no output, so the write of a new value with RWL high, which moves the bitlines, is kept out of WBL's pin table. One edge can give a negative figure when its coupling pushes charge back into VDD, so only the sum of a rise and a fall is checked to be positive.
+
+Pin capacitance is the largest charge over swing of any state, per edge. Leakage is written for the states IQ and !IQ as the mean of their idle states.
+
+Grids
+-----
+
+The grids hold only what a bit cell meets in the array. Input slews are 50 and 200 ps, since the wordline drivers and the write driver, with about 90 fF on RWL and 65 fF on WWL, give edges of 50 to 150 ps. Loads beyond the fixture are 1 and 5 fF, the read mux's pass device and the wire to it, against about 4 fF in the plan's read-path probe. Constraint tables use 50 and 200 ps on both pins for the same reason. Each table has four points, so a corner runs 124 transients in nine processes.
+
+The logic check of the read bitlines
+------------------------------------
+
+In the steps with RWL low, the sign-off's logic check pulls RBL and RBL_B to the same rail at once to show that the cell does not drive them. The fixture's pair holds one of them against such a pull, so those items fail at every corner and stand open in ``signoff/pending`` as tool rows. The ``bit_read_logic`` bench stands in. Its four spec rows hold the driven levels with RWL high after a write, a read and a write-through, and pull one bitline at a time with RWL low, through 5 kohm, to each rail, which the pair follows only when the cell has let go. All four pass at tt, ss and ff.
+
+Figures the sign-off does not simulate
+--------------------------------------
+
+The arcs check of ``signoff run signoff/slices.toml`` simulates every delay, slew, setup, hold, pin capacitance, leakage state and the energies of WWL, WBL and WBL_B again. Three kinds of figure are left to us, and ``tests/test_char_second.py`` compares one point of each with a second calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 50 10
+
+   * - figure
+     - second calculation
+     - bound
+   * - three-state disable delay (RBL, 50 ps, 1 fF, tt)
+     - by hand: R C ln 2 with the 50 kohm pull and the load, the fixture's column and the cell's three-state capacitance
+     - 25%
+   * - read energy from RWL (RBL rising, 50 ps, 1 fF, tt)
+     - a second ngspice deck, written apart from the characteriser, with a switched pull and the energy integrated as power, the largest of its three side states
+     - 10%
+   * - three-state capacitance of RBL (tt)
+     - an AC run at VDD/2 with both stacks off, from the imaginary part of the current at 10 MHz
+     - 20%

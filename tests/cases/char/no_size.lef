@@ -1,0 +1,3 @@
+MACRO gus_bit1r1w
+  CLASS BLOCK ;
+END gus_bit1r1w

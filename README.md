@@ -9,7 +9,9 @@ make          # set up .venv from requirements.txt and build the library for the
 make check    # run the tests, build every slice and run the sign-off
 ```
 
-The default template is `templates/sg13g2.toml`, and every built view goes under `build/`. `make` creates the virtual environment it needs, and `make slices` fails when any slice fails to build. One slice can be built on its own, for example `.venv/bin/gusset build gus_bit1r1w`. `gusset place gus_bit1r1w` solves the bit cell without writing its views, and `doc/generator.rst` describes the model, its options and every rule it holds. `make verilog` writes the bit cell's Verilog with its specify block to `build/verilog/`, and it needs the characterised Liberty of all three corners in `build/lib/` first. CI runs `.ci/run`, which installs what these commands need and then calls `make check`.
+The default template is `templates/sg13g2.toml`, and every built view goes under `build/`. `make` creates the virtual environment it needs, and `make slices` fails when any slice fails to build. One slice can be built on its own, for example `.venv/bin/gusset build gus_bit1r1w`. `gusset place gus_bit1r1w` solves the bit cell without writing its views, and `doc/generator.rst` describes the model, its options and every rule it holds.
+
+`make char` extracts the bit cell with `signoff extract`, characterises it at tt, ss and ff into `build/lib/CORNER/gusset_CORNER.lib` (`gusset char gus_bit1r1w --jobs N`, two jobs unless `JOBS` says otherwise) and then writes `build/verilog/gus_bit1r1w.v`, whose specify values come from that Liberty (`gusset verilog gus_bit1r1w`). `doc/characterisation.rst` describes the fixture, the arcs, the grids and their reasons. `make views` copies the built LEF, Liberty and Verilog into `lef/`, `liberty/` and `verilog/`, where the sign-off's rebuilt check compares them with the build. CI runs `.ci/run`, which installs what these commands need and then calls `make check` (the slices, the characterisation, the tests and the sign-off, in that order).
 
 ## Tools
 
@@ -18,7 +20,8 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 | `signoff` | the project's sign-off command (`signoff run signoff/slices.toml`). Only a last line of SIGNOFF PASS is signed off. |
 | KLayout's Python module (klayout 0.30.12) | drawing and reading layouts with klayout.db |
 | z3 (z3-solver 4.13.3.0, pinned) | placing and routing the slices |
-| ngspice 45 | benches, with the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) |
+| ngspice 45 | benches and characterisation, with the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) |
+| Icarus Verilog and Yosys | tests of the written Verilog views |
 | Magic and Netgen | used by `signoff` |
 | Python 3.11 or newer, with pytest | the package and its tests |
 
@@ -39,7 +42,7 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 
 ## Status
 
-The bit cell `gus_bit1r1w` and the three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated. In `signoff run signoff/slices.toml` the bit cell passes drc, lvs, pex, lef and original, logic at tt, ss and ff, and the eight parked-bitline spec rows (WWL pulses of 5 ns and 2 ns) on its extracted netlist. The taps pass drc, lvs, pex and lef, and each tap's tie bench stands in for its logic item. That bench (`gusset.check.ties`) traces the ntap and ptap on the GDS to the labelled rails, and twelve spec rows bind its contact counts, tie areas and unjoined pieces. The run at commit 7804594 ended in SIGNOFF PASS, with arcs, liberty and rebuilt not applicable because there is no Liberty and no rebuilt entry before the characteriser (`brief:char:gus_bit1r1w` and `brief:char:rebuilt` in `signoff/pending`). The `pitch_too_small` fault is caught.
+The bit cell `gus_bit1r1w` and the three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated, and the bit cell is characterised. In `signoff run signoff/slices.toml` the bit cell passes drc, lvs, pex, lef and original, liberty and arcs at tt, ss and ff, rebuilt for its LEF, Liberty and Verilog, the eight parked-bitline spec rows (WWL pulses of 5 ns and 2 ns) and the four read-port rows of `benches/bit_read_logic.sp` on its extracted netlist. Its logic items pass for the write port, and those of RBL and RBL_B stand open as tool rows: in the steps with RWL low the logic check pulls both bitlines to one rail at once, which the fixture's restorer pair cannot follow, and the read-port rows stand in (`doc/characterisation.rst`). The taps pass drc, lvs, pex and lef, and each tap's tie bench stands in for its logic item. That bench (`gusset.check.ties`) traces the ntap and ptap on the GDS to the labelled rails, and twelve spec rows bind its contact counts, tie areas and unjoined pieces. The `pitch_too_small` and `stale_lef` faults are caught. The run ends in SIGNOFF OPEN, which is not a sign-off, with only the logic items of RBL and RBL_B open.
 
 The bit cell is drawn at the template's 5.28 by 5.04 um. Its LEF is that size, 26.61 um2, against 30.84 um2 for the kit's unhardened sg13g2_dlhq_1 latch (8.16 by 3.78 um in the kit's LEF), 14% less. The sign-off run's area figure for the cell, 30.586 um2, is the box around every drawn layer, which includes the NWell and pSD that reach past the cell's edges to merge with its neighbours'. Every sensitive pair keeps at least the 2.0 um node spacing: X0 with X2 and X1 with X3 at exactly 2.000 um, and the mixed pairs at 2.46 to 4.07 um (`build/place/gus_bit1r1w.json` of `gusset build` at commit d5ba265; `tests/test_build.py` measures two pairs again on the GDS).
 
@@ -89,7 +92,7 @@ Outside CI, a 3 by 2 tile of the bit cell, its second row mirrored about the sha
 
 ## Open items
 
-`signoff/pending` is the one list of what is not met yet. Each row is a key and a plain reason. Keys in the sign-off command's own form (`NAME:CHECK` or `NAME:CHECK:ITEM`) name sign-off items that are known to fail, and the list holds none of them now. Keys starting with `brief:` name parts of the design that are not built yet. CI prints the whole file on every run. A sign-off run whose failures are all on the list ends in SIGNOFF OPEN, which is not a sign-off, and no release is cut while the list holds a row.
+`signoff/pending` is the one list of what is not met yet. Each row is a key and a plain reason. Keys in the sign-off command's own form (`NAME:CHECK` or `NAME:CHECK:ITEM`) name sign-off items that are known to fail, and a reason that starts with `tool:` says that the sign-off command cannot judge the item and names the own check that stands in. Keys starting with `brief:` name parts of the design that are not built yet. CI prints the whole file on every run. A sign-off run whose failures are all on the list ends in SIGNOFF OPEN, which is not a sign-off, and no release is cut while the list holds a row.
 
 ## CI budget
 
