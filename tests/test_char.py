@@ -19,18 +19,18 @@ def log(name):
 # ngspice output
 
 def test_figures_of_a_good_log():
-    figures = read_figures(log("good.log"), "case", temp=25)
+    figures = read_figures(log("good.out"), "case", temp=25)
     assert figures["p0.delay_out"] == pytest.approx(1.63e-10)
     assert figures["p1.supply_charge"] == pytest.approx(-1.3e-14)
     assert len(figures) == 8
 
 
 @pytest.mark.parametrize("name, message", [
-    ("failed_meas.log", "failed"),
-    ("garbled.log", "not a number"),
-    ("error.log", "no such vector"),
-    ("twice.log", "printed twice"),
-    ("no_analysis.log", "no analysis"),
+    ("failed_meas.out", "failed"),
+    ("garbled.out", "not a number"),
+    ("error.out", "no such vector"),
+    ("twice.out", "printed twice"),
+    ("no_analysis.out", "no analysis"),
 ])
 def test_bad_logs_fail(name, message):
     with pytest.raises(CharError, match=message):
@@ -44,12 +44,12 @@ def test_empty_log_fails():
 
 def test_run_at_the_wrong_temperature_fails():
     with pytest.raises(CharError, match="not 25 C"):
-        read_figures(log("cold.log"), "case", temp=25)
+        read_figures(log("cold.out"), "case", temp=25)
 
 
 def test_missing_point_figure_names_the_point():
     arc = bitcell.read_arc(1.2)
-    figures = read_figures(log("good.log"), "case")
+    figures = read_figures(log("good.out"), "case")
     with pytest.raises(CharError, match=r"point 2 \(RBL fall D=0 WWL=0 WBL=0 slew 200 ps load 1 fF\): no figure delay_out"):
         bitcell.check_points(arc, figures, ("delay_out",), "case")
 
