@@ -49,14 +49,14 @@ Setup is the least offset at which the new value is stored, which means X0 and X
 
 The three-state disable arc has a rise table only. The cell never drives a bitline high, and the fixture's pair holds a high bitline against any weak pull, so a falling bitline after RWL falls is not defined. The delay of the rising one depends on the pull, 50 kohm here, which the sign-off does not simulate (see below).
 
-Internal energy is the energy drawn from VDD over the point's window, less the leakage over that window and less C V^2 of the external load where VDD charges it. A read event gives its whole energy to the measured bitline's table. An input pin's own table holds the energy of a move that changes no output, so the write of a new value with RWL high, which moves the bitlines, is kept out of WBL's pin table. One edge can give a negative figure when its coupling pushes charge back into VDD, so only the sum of a rise and a fall is checked to be positive.
+Internal energy is the energy drawn from VDD over the point's window, less the leakage over that window and less C V^2 of the external load where VDD charges it. A read event gives its whole energy to the measured bitline's table. A write-through moves both bitlines at once, so each of their tables takes half of its energy. An input pin's own table holds the energy of a move that changes no output, so the write of a new value with RWL high, which moves the bitlines, is kept out of WBL's pin table. One edge can give a negative figure when its coupling pushes charge back into VDD, so only the sum of a rise and a fall is checked to be positive.
 
 Pin capacitance is the largest charge over swing of any state, per edge. Leakage is written for the states IQ and !IQ as the mean of their idle states.
 
 Grids
 -----
 
-The grids hold only what a bit cell meets in the array. Input slews are 50 and 200 ps, since the wordline drivers and the write driver, with about 90 fF on RWL and 65 fF on WWL, give edges of 50 to 150 ps. Loads beyond the fixture are 1 and 5 fF, the read mux's pass device and the wire to it, against about 4 fF in the plan's read-path probe. Constraint tables use 50 and 200 ps on both pins for the same reason. Each table has four points, so a corner runs 124 transients in nine processes.
+The grids hold only what a bit cell meets in the array. Input slews are 50 and 200 ps, since the wordline drivers and the write driver, with about 90 fF on RWL and 65 fF on WWL, give edges of 50 to 150 ps. Loads beyond the fixture are 1 and 5 fF, the read mux's pass device and the wire to it, against about 4 fF in the plan's read-path probe. Constraint tables use 50 and 200 ps on both pins for the same reason. Each table has four points, so a corner runs 134 points in nine processes, and with the 12 transients of each of the 16 searches that is 310 transients.
 
 The logic check of the read bitlines
 ------------------------------------
@@ -66,7 +66,7 @@ In the steps with RWL low, the sign-off's logic check pulls RBL and RBL_B to the
 Figures the sign-off does not simulate
 --------------------------------------
 
-The arcs check of ``signoff run signoff/slices.toml`` simulates every delay, slew, setup, hold, pin capacitance, leakage state and the energies of WWL, WBL and WBL_B again. Three kinds of figure are left to us, and ``tests/test_char_second.py`` compares one point of each with a second calculation.
+The arcs check of ``signoff run signoff/slices.toml`` simulates every delay, slew, setup, hold, pin capacitance, leakage state and the energies of WWL, WBL and WBL_B again. Three kinds of figure are left to us, and ``tests/test_char_second.py`` compares one point of each with a second calculation. On the Liberty of commit 0da18d3 the figures were 279 ps in the table against 302 ps calculated, 25.13 fJ against 25.27 fJ, and 1.928 fF against 1.925 fF.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The arcs check of ``signoff run signoff/slices.toml`` simulates every delay, sle
      - second calculation
      - bound
    * - three-state disable delay (RBL, 50 ps, 1 fF, tt)
-     - by hand: R C ln 2 with the 50 kohm pull and the load, the fixture's column and the cell's three-state capacitance
+     - a hand calculation of R C ln 2, with the 50 kohm pull and the load, the fixture's column and the cell's three-state capacitance
      - 25%
    * - read energy from RWL (RBL rising, 50 ps, 1 fF, tt)
      - a second ngspice deck, written apart from the characteriser, with a switched pull and the energy integrated as power, the largest of its three side states

@@ -59,21 +59,24 @@ def ngspice(folder, body):
 def test_turn_off_delay_against_an_rc_charge(cell):
     """RWL falling with RBL driven low: the release pull then charges RBL alone.
 
-    By hand, RBL rises through 1/RELEASE_PULL into the load, the column and the cell's own
+    In the hand calculation, RBL rises through 1/RELEASE_PULL into the load, the column and the cell's own
     three-state capacitance, so its 50% point comes R C ln 2 after the stack lets go. The pair's
-    gate and drain capacitance (about 0.3 fF) is left out, which makes the hand figure low."""
+    capacitance is left out, and RBL starts a little above VSS, where the stack held it against the
+    pull, so the two differ by several percent (279 ps in the table against 302 ps at 0da18d3)."""
     rbl = liberty_read.pin(cell, "RBL")
     disable = liberty_read.timings(rbl, "RWL", "three_state_disable")[0]
     table = liberty_read.table(disable, "cell_rise")
     load = table.index_2[0] * 1e-12
     capacitance = load + column_loads()["RBL"] + rbl.number("capacitance") * 1e-12
-    by_hand = capacitance / bitcell.RELEASE_PULL * math.log(2)
-    assert table.at(0, 0) * 1e-9 == pytest.approx(by_hand, rel=0.25)
+    calculated = capacitance / bitcell.RELEASE_PULL * math.log(2)
+    assert table.at(0, 0) * 1e-9 == pytest.approx(calculated, rel=0.25)
 
 
 def test_read_energy_against_a_second_simulation(cell, tmp_path):
-    """RWL rising with RBL pulled low beforehand and D=1 stored, with the slowest side state's
-    neighbours too: the energy from VDD, less leakage and the load's C V^2, integrated as power."""
+    """RWL rising with RBL pulled low beforehand and D=1 stored, in each of the three side states.
+
+    The energy from VDD, integrated as power, less leakage and the load's C V^2, of the side state
+    that takes the most must be the table's."""
     rbl = liberty_read.pin(cell, "RBL")
     power = next(group for group in rbl.subgroups("internal_power") if group.attribute("related_pin") == "RWL")
     table = liberty_read.table(power, "rise_power")

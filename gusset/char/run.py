@@ -342,10 +342,15 @@ def characterise(cell, corner_names=None, jobs=1, root=".", out="build"):
         done = {key: job.result() for key, job in runs.items()}
     seconds = {f"{corner}/{name}": round(result[1], 2) for (corner, name), result in done.items()}
 
-    written = []
+    # every corner is folded before any file is written, so a failure leaves no mix of old and new
+    models = {}
     for corner in corners:
         results = {name: result[0] for (corner_name, name), result in done.items() if corner_name == corner.name}
-        model = fold(results, corner, fixture)
+        models[corner.name] = fold(results, corner, fixture)
+
+    written = []
+    for corner in corners:
+        model = models[corner.name]
         path = out / "lib" / corner.name / f"gusset_{corner.name}.lib"
         text = library_text(model, corner, area, f"{netlist_path.relative_to(root)}")
         temporary = path.with_suffix(".lib.partial")

@@ -100,15 +100,17 @@ CI must finish within 60 minutes on a machine with two cores. Simulation with th
 
 | step | budget on two cores | measured wall time | cores | run that measured it |
 |---|---|---|---|---|
-| installs | 2 min | 20 s | 2 | `.ci/run` on a clean clone of commit 46bb3ff beside a copy of shared/, with an empty HOME, held to two cores of the otherwise idle 8-core session machine with taskset; 416 s in all, exit 0 |
-| unit tests and solver proofs | 3 min | 2 min 55 s (323 tests, 175 s); the longest test is the bit cell's rules-only proofs at 4.59 and 4.585 um, which run side by side and took 106 s in an earlier run in the working copy | 2 | the same run |
-| build and extract every slice and the array | 3 min | 18 s for `make slices` (the bit cell's joint solve and drawing 15.2 s, the taps under 1 s each); `signoff extract signoff/slices.toml gus_bit1r1w` 2.0 s, run apart in the working copy at 53e9911; the array is not built yet | 2 | the same run |
-| characterise four slices at three corners | 14 min | not run yet | | |
+| installs | 2 min | 20 s | 2 | `.ci/run` on a clean clone of commit 23c7366 beside a copy of shared/, with an empty HOME, held to two cores of the otherwise idle 8-core session machine with taskset; 466 s in all, exit 0 |
+| unit tests and solver proofs | 3 min | 2 min 36 s (453 tests, 155 s); the longest test is the bit cell's rules-only proofs at 4.59 and 4.585 um, which run side by side and took 106 s in an earlier run in the working copy | 2 | the same run |
+| build and extract every slice and the array | 3 min | 13 s for `make slices`; `signoff extract signoff/slices.toml gus_bit1r1w` about 2 s, inside the characterisation row; the array is not built yet | 2 | the same run |
+| characterise four slices at three corners | 14 min | 81 s for `make char` on the bit cell (77.7 s for `gusset char --jobs 2`, 155 s of ngspice process time over 27 arcs, 12 to 16 s for the longest, which are the read arc and the setup and hold searches); one transient point takes about 0.26 s at ss, and an ngspice process spends 0.23 s loading the models. The other three slices are projected below. | 2 | the same run |
 | array timing model | 1 min | not run yet | | |
-| `signoff run signoff/slices.toml`, with faults | 10 min | 3 min 23 s, of which 159 s is the `pitch_too_small` fault (its rules-only proof) | 2 | the same run |
+| `signoff run signoff/slices.toml`, with faults | 10 min | 3 min 16 s, of which 142 s are the two faults (`pitch_too_small` is its rules-only proof, `stale_lef` a rebuilt check) | 2 | the same run |
 | `signoff run signoff/rf16x8.toml`, with short-window benches | 8 min | not run yet | | |
 | OpenROAD flow of the block | 4 min | not run yet | | |
 | `signoff run signoff/regfile.toml` | 5 min | not run yet | | |
+
+The characterisation of the other three slices is projected from that run. The bit cell takes 310 transients a corner (the 16 setup and hold searches 12 each), 930 in all, so a transient of its 18-transistor circuit costs about 0.17 s of process time. Scaled by transistor count, with the same four-point grids, and with the points each slice needs from the plan's slice descriptions, the predecoder (about 50 points a corner, 50 transistors) takes about 65 s, the wordline driver (about 100 points, 60 transistors) about 150 s and the read mux (about 130 points, 50 transistors) about 165 s of process time. These are estimates, not runs. With the bit cell's 155 s that is about 535 s, or 4 to 5 minutes on two cores, inside the 14-minute line.
 
 These are wall times of runs outside CI, each on one core of the 8-core session machine unless the row says otherwise.
 
