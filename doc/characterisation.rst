@@ -47,6 +47,8 @@ Arcs
 
 Setup is the least offset at which the new value is stored, which means X0 and X1 are more than VDD/2 apart the right way 1.5 ns after WWL falls. Hold is the least offset at which the old value stays stored and neither bitline, read through RWL, moves more than 10% of VDD. The search result is the table value, without rounding. WBL_B switches together with WBL (``legal = "WBL ^ WBL_B"``), so its tables are WBL's with the edges exchanged.
 
+A read's falling bitline starts with its partner high, as after a precharge, because RWL is low from the operating point on and nothing pulls the partner down. That is also how the sign-off's arcs check starts an enabled output. After a read of the opposite value the partner is latched low instead, and the falling bitline must pull down against the pair's on pMOS: at tt, 50 ps and 5 fF that read took 333 ps against 159 ps in the table, about twice as long. The 333 ps come from a version of the read arc that was not committed, which set the bitlines up by reading the opposite value first. The Liberty does not carry that case. It belongs to the read mux's own benches and the address sweep (design review H7 and J2), which start from the opposite value.
+
 The three-state disable arc has a rise table only. The cell never drives a bitline high, and the fixture's pair holds a high bitline against any weak pull, so a falling bitline after RWL falls is not defined. The delay of the rising one depends on the pull, 50 kohm here, which the sign-off does not simulate (see below).
 
 Internal energy is the energy drawn from VDD over the point's window, less the leakage over that window and less C V^2 of the external load where VDD charges it. A read event gives its whole energy to the measured bitline's table. A write-through moves both bitlines at once, so each of their tables takes half of its energy. An input pin's own table holds the energy of a move that changes no output, so the write of a new value with RWL high, which moves the bitlines, is kept out of WBL's pin table. One edge can give a negative figure when its coupling pushes charge back into VDD, so only the sum of a rise and a fall is checked to be positive.
