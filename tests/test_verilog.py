@@ -177,6 +177,29 @@ def test_without_disable_the_enable_has_two_delays(root):
     assert "(RWL => RBL) = (0.0111:0.0112:0.0113, 0.0121:0.0122:0.0123);" in lines
 
 
+def drop_disable_fall(root, corner):
+    """Remove the cell_fall table of the three_state_disable arc of one corner's library."""
+    path = library(root, corner)
+    text = path.read_text()
+    start = text.index("cell_fall (", text.index("timing_type : three_state_disable"))
+    end = text.index("}", start)
+    path.write_text(text[:start] + text[end + 1:])
+
+
+def test_rise_only_disable_gives_one_turn_off_delay(root):
+    for corner in verilog.CORNERS:
+        drop_disable_fall(root, corner)
+    lines = specify(verilog.write(CELL, root))
+    assert "(RWL => RBL) = (0.0111:0.0112:0.0113, 0.0121:0.0122:0.0123, 0.0171:0.0172:0.0173);" in lines
+
+
+def test_disable_fall_at_only_some_corners(root):
+    drop_disable_fall(root, "ss")
+    with pytest.raises(VerilogError, match="gusset_ss.lib: RWL to RBL three_state_disable: no cell_fall table, "
+                                           "which the other corners have"):
+        verilog.write(CELL, root)
+
+
 def test_garbled_corner_names_its_file(root):
     edit(root, "tt", '"0.0232, 0.1232"', '"0.0232, fast"')
     with pytest.raises(LibertyError) as caught:

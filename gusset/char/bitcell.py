@@ -88,7 +88,7 @@ def _edge_figures(index, vdd, trigger, rising_input, start, outputs):
     return lines
 
 
-def _energy(index, vdd, start, stop):
+def _energy(index, start, stop):
     return [f"meas tran q_supply integ i(vvdd) from={start:.6g} to={stop:.6g}",
             f'echo "p{index}.supply_charge = $&q_supply"',
             f'echo "p{index}.window = {stop - start:.6g}"']
@@ -140,46 +140,44 @@ def read_arc(vdd):
             lines += _no_pulls() + _pull(pin, 1 if edge == "fall" else 0)
             lines += _loads(load) + _tran(stop)
             lines += _edge_figures(index, vdd, "rwl", True, at - ramp(slew), [(pin, edge == "rise", "out")])
-            lines += _energy(index, vdd, at - ramp(slew), stop)
+            lines += _energy(index, at - ramp(slew), stop)
             keys = {"pin": pin, "edge": edge, "data": data, "wwl": wwl, "wbl": wbl, "slew": slew, "load": load}
             label = f"{pin.upper()} {edge} D={data} WWL={wwl} WBL={wbl} slew {slew * 1e12:g} ps load {load * 1e15:g} fF"
             points.append(Point(index, label, keys, lines))
     return Arc("read", points)
 
 
-def write_through_arc(vdd):
-    """WWL rising with RWL high and new data on WBL: the bitlines follow the write."""
+def _through_arc(vdd, name, trigger):
+    """The bitlines following a write with RWL high, timed from WWL rising or from WBL moving."""
     points = []
     for data, slew, load in product((0, 1), SLEWS, LOADS):
         index = len(points)
-        edge = 0.6e-9
+        if trigger == "wwl":
+            edge = 0.6e-9
+            wwl, wbl = (1, [(0.1e-9, 0, EDGE), (edge, 1, ramp(slew))]), (1 - data, [(0.3e-9, data, EDGE)])
+        else:
+            edge = 0.3e-9
+            wwl, wbl = (1, []), (1 - data, [(edge, data, ramp(slew))])
         stop = edge + ramp(slew) + WINDOW
-        lines = _sources(vdd, (1, [(0.1e-9, 0, EDGE), (edge, 1, ramp(slew))]), (1, []),
-                         (1 - data, [(0.3e-9, data, EDGE)]))
         falling, rising = _bitlines(data)
-        lines += _loads(load) + _tran(stop)
-        lines += _edge_figures(index, vdd, "wwl", True, edge - ramp(slew), [(falling, False, "fall"), (rising, True, "rise")])
-        lines += _energy(index, vdd, edge - ramp(slew), stop)
+        lines = _sources(vdd, wwl, (1, []), wbl) + _loads(load) + _tran(stop)
+        rising_input = trigger == "wwl" or data == 1
+        lines += _edge_figures(index, vdd, trigger, rising_input, edge - ramp(slew),
+                               [(falling, False, "fall"), (rising, True, "rise")])
+        lines += _energy(index, edge - ramp(slew), stop)
         keys = {"data": data, "slew": slew, "load": load}
         points.append(Point(index, f"D={data} slew {slew * 1e12:g} ps load {load * 1e15:g} fF", keys, lines))
-    return Arc("write_through", points)
+    return Arc(name, points)
+
+
+def write_through_arc(vdd):
+    """WWL rising with RWL high and new data on WBL."""
+    return _through_arc(vdd, "write_through", "wwl")
 
 
 def data_through_arc(vdd):
-    """WBL moving while WWL and RWL are high: the bitlines follow the data."""
-    points = []
-    for data, slew, load in product((0, 1), SLEWS, LOADS):
-        index = len(points)
-        edge = 0.3e-9
-        stop = edge + ramp(slew) + WINDOW
-        lines = _sources(vdd, (1, []), (1, []), (1 - data, [(edge, data, ramp(slew))]))
-        falling, rising = _bitlines(data)
-        lines += _loads(load) + _tran(stop)
-        lines += _edge_figures(index, vdd, "wbl", data == 1, edge - ramp(slew), [(falling, False, "fall"), (rising, True, "rise")])
-        lines += _energy(index, vdd, edge - ramp(slew), stop)
-        keys = {"data": data, "slew": slew, "load": load}
-        points.append(Point(index, f"D={data} slew {slew * 1e12:g} ps load {load * 1e15:g} fF", keys, lines))
-    return Arc("data_through", points)
+    """WBL moving while WWL and RWL are high."""
+    return _through_arc(vdd, "data_through", "wbl")
 
 
 def disable_arc(vdd):
@@ -303,22 +301,22 @@ def input_arc(vdd):
             lines += [f"meas tran q_{edge} integ i({source}) from={start:g} to={end:g}",
                       f"meas tran e_{edge} integ i(vvdd) from={start:g} to={end:g}",
                       f'echo "p{index}.charge_{edge} = $&q_{edge}"',
-                      f'echo "p{index}.supply_{edge} = $&e_{edge}"']
-        lines += [f'echo "p{index}.window = {fall_at - rise_at:g}"']
+                      f'echo "p{index}.supply_{edge} = $&e_{edge}"',
+                      f'echo "p{index}.window_{edge} = {end - start:.6g}"']
         points.append(Point(index, f"{pin} {label}", keys | {"pin": pin}, lines))
 
-    moves = lambda level, first, second: [(rise_at, first, ramp(slew)), (fall_at, second, ramp(slew))]
+    moves = lambda first, second: [(rise_at, first, ramp(slew)), (fall_at, second, ramp(slew))]
     for data, rwl in product((0, 1), (0, 1)):
         add("wwl", f"D={data} RWL={rwl}", {"data": data, "rwl": rwl, "first": "rise"},
-            (1, [(0.1e-9, 0, EDGE)] + moves(0, 1, 0)), (rwl, []), (data, []))
+            (1, [(0.1e-9, 0, EDGE)] + moves(1, 0)), (rwl, []), (data, []))
     for data, wbl in product((0, 1), (0, 1)):
         add("rwl", f"D={data} WBL={wbl}", {"data": data, "wbl": wbl, "first": "fall"},
-            (1, [(0.1e-9, 0, EDGE)]), (1, moves(1, 0, 1)), (data, [(0.3e-9, wbl, EDGE)]))
+            (1, [(0.1e-9, 0, EDGE)]), (1, moves(0, 1)), (data, [(0.3e-9, wbl, EDGE)]))
     for data, rwl, wwl in product((0, 1), (0, 1), (0, 1)):
         # WBL first moves away from D; with WWL high that writes !D, then D again
         first = "fall" if data == 1 else "rise"
         add("wbl", f"D={data} RWL={rwl} WWL={wwl}", {"data": data, "rwl": rwl, "wwl": wwl, "first": first},
-            (1, [(0.1e-9, wwl, EDGE)]), (rwl, []), (data, moves(data, 1 - data, data)))
+            (1, [(0.1e-9, wwl, EDGE)]), (rwl, []), (data, moves(1 - data, data)))
     return Arc("inputs", points)
 
 

@@ -23,7 +23,7 @@ FIGURES = {
     "data_through": ("delay_fall", "slew_fall", "delay_rise", "slew_rise", "supply_charge", "window"),
     "setup": ("offset", "resolution"),
     "hold": ("offset", "resolution"),
-    "inputs": ("charge_first", "charge_second", "supply_first", "supply_second", "window"),
+    "inputs": ("charge_first", "charge_second", "supply_first", "supply_second", "window_first", "window_second"),
     "bitline_capacitance": ("charge_rbl_rise", "charge_rbl_fall", "charge_rbl_b_fall", "charge_rbl_b_rise"),
     "leakage": ("leakage",),
 }
@@ -121,8 +121,8 @@ def _inputs(points, vdd, leakage, context):
         first = charge_over_swing(value["charge_first"], vdd, first_rising, where)
         second = charge_over_swing(value["charge_second"], vdd, not first_rising, where)
         rise, fall = (first, second) if first_rising else (second, first)
-        energy_first = internal_energy(value["supply_first"], vdd, leakage, value["window"], 0)
-        energy_second = internal_energy(value["supply_second"], vdd, leakage, value["window"], 0)
+        energy_first = internal_energy(value["supply_first"], vdd, leakage, value["window_first"], 0)
+        energy_second = internal_energy(value["supply_second"], vdd, leakage, value["window_second"], 0)
         energy_rise, energy_fall = (energy_first, energy_second) if first_rising else (energy_second, energy_first)
         check_energy_pair(energy_rise, energy_fall, where)
         entry = pins.setdefault(pin, {"rise": [], "fall": [], "energy_rise": [], "energy_fall": []})
