@@ -7,7 +7,7 @@ VENV := .venv/.installed
 JOBS ?= 2
 PIP := .venv/bin/pip --quiet --disable-pip-version-check
 
-.PHONY: all slices place char views verilog check test signoff pending clean
+.PHONY: all slices place hardening char views verilog check test signoff pending clean
 
 all: slices
 
@@ -26,6 +26,26 @@ slices: $(VENV)
 	done; \
 	echo "slices: $$(( $$(date +%s) - start )) s"; \
 	if [ -n "$$failed" ]; then echo "slices not built:$$failed"; exit 1; fi
+
+# Storage nodes of each slice in DICE ring order, and the slices whose guard bars are checked
+# again on a tile with mirrored rows. A slice without nodes has no storage to space.
+NODES_gus_bit1r1w := X0,X1,X2,X3
+TILE_gus_bit1r1w := 3x2
+TILE_gus_tap_column := 3x1
+TILE_gus_tap_row := 1x2
+
+hardening-%:
+	@$(PYTHON) -m gusset.check.hardening build/gds/$*.gds --template $(TEMPLATE) \
+	  $(if $(NODES_$*),--nodes $(NODES_$*)) $(if $(TILE_$*),--tile $(TILE_$*))
+
+# the hardening rules measured again on every drawn slice, with nothing from the solvers
+hardening: $(VENV)
+	@start=$$(date +%s); failed=""; \
+	for cell in $(SLICES); do \
+	  $(MAKE) --no-print-directory hardening-$$cell || failed="$$failed $$cell"; \
+	done; \
+	echo "hardening: $$(( $$(date +%s) - start )) s"; \
+	if [ -n "$$failed" ]; then echo "hardening rules missed on:$$failed"; exit 1; fi
 
 # the bit cell's placement and channels at the template's size, without drawing the views; unsat or unknown fails
 place: $(VENV)
@@ -67,7 +87,7 @@ pending:
 # The tests and the sign-off read the GDS that slices writes and the views that char writes, so
 # the steps of check never run in parallel.
 .NOTPARALLEL: check
-check: pending slices char test signoff
+check: pending slices hardening char test signoff
 
 clean:
 	rm -rf build

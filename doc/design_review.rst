@@ -51,7 +51,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - Guard-bar contacts are drawn at 0.34 um, so one missing contact leaves a 0.68 um gap that the first rule still accepted. A missing end contact changes no distance between neighbours at all.
      - medium-high
      - The template bounds the centre distance of neighbouring contacts on a bar (``guard_ring_contact_pitch``) below twice the drawn pitch, and the distance from each bar end to the centre of its last contact (``guard_ring_end_contact``), so any single missing contact breaks a limit.
-     - ``tests/test_guard.py`` measures the drawn contacts of every tap slice: steps of 0.475 and 0.480 um on a 5.28 um bar, end contacts 0.25 um from the edges, and 0.50 um across an abutment. The independent checker and its two fault patches, one dropping an inner contact and one dropping the last contact of a bar, are not built yet (``brief:check:hardening``, ``brief:fault:guard_contact_inner``, ``brief:fault:guard_contact_end``).
+     - The hardening checker (``gusset/check/hardening.py``, ``doc/hardening.rst``) measures both limits on every slice and tile in ``make hardening``. The faults ``guard_contact_inner`` (a 0.955 um gap) and ``guard_contact_end`` (0.730 um from the end) of ``signoff/slices.toml`` plant the two drops on the drawing step and must fail it. ``tests/test_guard.py`` measures the drawn contacts of every tap slice, and ``tests/test_hardening.py`` holds a step and an end one grid step past each limit.
    * - L4
      - A read of the word being written in the same cycle had no timing arc. The bit cell's Liberty had no path from WWL or WBL to the read bitlines, so ``write_timing_model`` could build no WE-to-RD arc.
      - medium
@@ -106,7 +106,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - In the DICE, one strike that raises a low node at its off pMOS drain and lowers the next, high node at its off nMOS drain can flip the cell (for example X0 and X1 when the cell holds 0 1 0 1). The order X0 X1 X2 X3 places these opposite-valued neighbours side by side, while the plan counted only X0/X2 and X1/X3.
      - high
      - The case holds: at tt the pMOS drain of Xi with the nMOS drain of X(i+1) flips the cell with 3.3 to 3.7 fC, less than X0/X2 or X1/X3 need (``doc/dice_pairs.rst``). The placer's sensitive pairs now include these four pairs beside X0/X2 and X1/X3. The reverse order did not flip the cell up to 100 fC and needs no spacing.
-     - ``tests/test_place.py`` (the placer's pair list, and every pair of the solved bit cell at 2.0 um or more) and ``tests/test_build.py`` (two pairs measured again on the drawn GDS from its TEXT labels, against the model's figure). The checker's measurement (``brief:checker:case4_pairs``) and the charge study (``brief:study:case4_pairs``) are not built yet.
+     - ``tests/test_place.py`` (the placer's pair list, and every pair of the solved bit cell at 2.0 um or more), ``tests/test_build.py`` (every pair measured again from the drawn boxes against the hardening checker, and two against the model's figure), and the hardening checker, which measures all six pairs on the drawn bit cell in ``make hardening`` (2.460 to 4.070 um for the four pairs of this row). ``tests/test_hardening.py`` holds a pMOS drain of X0 one grid step inside the spacing above the nMOS drain of X1. The charge study is not built yet (``brief:study:case4_pairs``).
    * - R5
      - A reset in the middle of a write clears WA to word 0 while WE stays high until the next rising clock edge. Word 0 opens and can take the write data or the reset value of WD before WD parks. The race is not a clocked path, and no bench asserts reset during a write.
      - medium
@@ -126,7 +126,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - A guard bar's last contact 0.15 um from the bar end puts the contacts of two abutted slices 0.30 um apart, 0.14 um of gap against Cnt.b = 0.18 um, in every abutment of the array.
      - medium
      - A bar that continues into a neighbour keeps its edge contact between 0.17 and 0.25 um from the slice edge. The tap slices draw it at 0.25 um.
-     - ``tests/test_guard.py`` (each tap slice's edge contacts between 0.17 and 0.25 um, and two abutted copies 0.50 um apart) and a 3 by 2 tile of the bit cell through the kit's DRC decks, run outside CI (README). The array's DRC and the checker's test are not built yet (``brief:release1:rf16x8``, ``brief:check:hardening``).
+     - ``tests/test_guard.py`` (each tap slice's edge contacts between 0.17 and 0.25 um, and two abutted copies 0.50 um apart), a 3 by 2 tile of the bit cell through the kit's DRC decks, run outside CI (README), and the hardening checker on the bit cell's 3 by 2 tile and the tap tiles in ``make hardening`` (0.50 um across each abutment), with ``tests/test_hardening.py`` finding a 0.55 um step across the join of a tile whose edge contact lies 0.30 um in. The array's DRC is not built yet (``brief:release1:rf16x8``).
    * - G3
      - The kit's LVS extracts one ntap1 or ptap1 for each connected tie region. The 32 bars of a row merge into one region whose perimeter is short of 32 schematic taps in parallel, so every slice passes alone and the array fails.
      - high
@@ -176,7 +176,7 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - The template said guard contacts are drawn at 0.34 um. 5.28 um is no multiple of 0.34 um, so the end contact misses the 0.25 um limit or the gap across an abutment reaches 0.52 um. On the taps the contact step was rounded down and the remainder left at one end: gus_tap_column ended 0.28 um from its edge and two abutted column taps left 0.53 um.
      - medium
      - The drawing puts the end contacts 0.25 um from each slice edge and spreads the remainder over the steps, which differ by one grid step at most (eleven contacts at 0.475 and 0.480 um on 5.28 um), and refuses a bar that cannot hold both limits. The template's reason states the drawn pitch.
-     - ``tests/test_guard.py`` on every tap slice alone and abutted, and a 3 by 2 tile of the bit cell with mirrored rows through the kit's DRC decks at the template's size and at every size of the search, outside CI (README). The checker on each slice and on a tile is not built yet (``brief:check:hardening``).
+     - ``tests/test_guard.py`` on every tap slice alone and abutted, a 3 by 2 tile of the bit cell with mirrored rows through the kit's DRC decks at the template's size and at every size of the search, outside CI (README), and the hardening checker on each slice and on the tiles of ``doc/hardening.rst`` in ``make hardening``. The checker's first run found the same kind of gap on the row tap's vertical bars (0.67 um from the first contact to the horizontal bar, 0.47 um from the last one to the free end), and the drawing was changed to continue the bar's contact line (``doc/hardening.rst``).
    * - H6
      - G3 assumed that LVS extracts one tie device per merged guard bar, so the array's schematic would need one ntap1 or ptap1 per bar with computed A and P. signoff's LVS takes ntap1 and ptap1 as wires, and the kit's own deck extracted no tie device from a bit cell drawn from fixed coordinates outside the project.
      - low

@@ -1,5 +1,6 @@
 """Drawing of placed slices and tap slices with klayout.db."""
 
+import math
 import os
 import tempfile
 from pathlib import Path
@@ -75,6 +76,23 @@ def _contacts_along(name, length, pitch, end, least, grid):
         raise DrawError(f"{name}: no count of contacts fits {length * grid:.3f} um with steps from "
                         f"{least * grid:.3f} to {pitch * grid:.3f} um and ends at {end * grid:.3f} um")
     return [end + k * usable // count for k in range(count + 1)]
+
+
+def _stem_contacts(name, length, pitch, first, end, least_end, least, grid):
+    """Distances from a join line of a vertical bar that ends free length further on.
+
+    The first step is at most first and every other at most pitch, no step is under least,
+    and the last contact lies between least_end and end from the free end. The fewest
+    contacts are taken, and the last one as far out as the steps allow.
+    """
+    longest = min(first, pitch)
+    for count in range(1, length // least + 1):
+        low, high = max(length - end, count * least), min(length - least_end, count * longest)
+        if low <= high:
+            return [k * low // count for k in range(1, count + 1)]
+    raise DrawError(f"{name}: no count of contacts fits a {length * grid:.3f} um bar with steps from "
+                    f"{least * grid:.3f} to {longest * grid:.3f} um and the last contact "
+                    f"{least_end * grid:.3f} to {end * grid:.3f} um from its end")
 
 
 def guard_bars(canvas, rules, template, width, height, bottom=True, top=True):
@@ -218,7 +236,7 @@ def draw_tap(kit, rules, template, name, out_path):
         canvas.write(out_path)
         return out_path
 
-    guard_bars(canvas, r, template, width, tall)
+    centres = guard_bars(canvas, r, template, width, tall)
     nwell = round(template.edge("nwell_edge", name) / g)
 
     # vertical bars close the rings: ptap below the well, ntap inside it
@@ -230,12 +248,19 @@ def draw_tap(kit, rules, template, name, out_path):
     canvas.box("Activ", x0, ntap_bottom, x0 + guard, height - guard)
     canvas.box("NWell", -r.nw_tap, nwell, width + r.nw_tap, height + r.nw_tap)
 
-    # The span ends are the join with the horizontal bar and the end of the Activ, so only
-    # the contacts between them are drawn.
-    for low, high in ((guard, ptap_top), (ntap_bottom, height - guard)):
-        centres = _contacts_along(name, high - low, contact_pitch, 0, r.cnt + r.cnt_space, g)
-        for y in centres[1:-1]:
-            canvas.square("Cont", x0 + guard // 2, low + y, r.cnt)
+    # Each vertical bar's contacts continue the contact line of the bar it joins. The nearest
+    # contact of that line sits off the stem's axis, so the steps are shortened until the
+    # diagonal to it keeps to the pitch.
+    stem = x0 + guard // 2
+    offset = min(abs(x - stem) for x in centres)
+    if offset >= contact_pitch:
+        raise DrawError(f"{name}: the guard contacts lie {offset * g:.3f} um beside the vertical bar")
+    end = round(template.um("guard_ring_end_contact") / g)
+    for join, free in ((guard // 2, ptap_top), (height - guard + guard // 2, ntap_bottom)):
+        direction = 1 if free > join else -1
+        for y in _stem_contacts(name, abs(free - join), contact_pitch, math.isqrt(contact_pitch ** 2 - offset ** 2),
+                                end, r.cnt // 2 + r.cnt_act, r.cnt + r.cnt_space, g):
+            canvas.square("Cont", stem, join + direction * y, r.cnt)
     canvas.box("Metal1", x0 + (guard - r.m1_width) // 2 - 10, 0, x0 + (guard + r.m1_width) // 2 + 10,
                ptap_top)
     canvas.box("Metal1", x0 + (guard - r.m1_width) // 2 - 10, ntap_bottom, x0 + (guard + r.m1_width) // 2 + 10,

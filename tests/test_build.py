@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from gusset import template as template_module
+from gusset.check import hardening
 
 ROOT = Path(__file__).resolve().parents[1]
 GUSSET = [sys.executable, "-m", "gusset.cli"]
@@ -88,3 +89,20 @@ def test_lef_size_is_the_template_pitch_and_height(built):
     size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
     assert (float(size[1]), float(size[2])) == (template.um("bit_pitch"), template.um("slice_height"))
 
+
+
+def test_checker_node_spacing_against_drawn_boxes(built, kit):
+    """Second calculation: every sensitive pair from the drawn boxes against the hardening checker."""
+    work, layout = built
+    lines = hardening.check(work / "build" / "gds" / "gus_bit1r1w.gds", work / "templates" / "sg13g2.toml",
+                            ("X0", "X1", "X2", "X3"), kit=kit)
+    (spacing,) = [line for line in lines if line.rule == "node_spacing"]
+    checker = {pair: value for pair, value, _ in spacing.details}
+    found = diffusions(layout, kit)
+    assert len(checker) == 6
+    for first, first_kind, second, second_kind in [("X0", "any", "X2", "any"), ("X1", "any", "X3", "any"),
+                                                   ("X0", "p", "X1", "n"), ("X1", "p", "X2", "n"),
+                                                   ("X2", "p", "X3", "n"), ("X3", "p", "X0", "n")]:
+        drawn = least(found, first, first_kind, second, second_kind)
+        assert checker[f"{first} {first_kind} / {second} {second_kind}"] == pytest.approx(drawn, abs=1e-6)
+    assert spacing.value == pytest.approx(min(checker.values()))

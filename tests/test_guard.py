@@ -91,14 +91,47 @@ def test_column_tap_steps(kit, rules, template, tmp_path):
 
 
 def test_row_tap_vertical_bars(kit, rules, template, limits, tmp_path):
-    least, pitch, _ = limits
-    _, contacts, actives = read_tap(kit, rules, template, "gus_tap_row", tmp_path)
+    least, pitch, end = limits
+    frame, contacts, actives = read_tap(kit, rules, template, "gus_tap_row", tmp_path)
     vertical = [box for box in actives if box.height() > box.width()]
     assert len(vertical) == 2
+    guard = nm(template.um("guard_ring_width"))
     for bar in vertical:
         inside = sorted(box.center().y for box in contacts if bar.contains(box.center()))
         assert inside, f"no contact on the bar {bar}"
-        check_spread(steps([bar.bottom] + inside + [bar.top]), least, pitch)
+        assert len({box.center().x for box in contacts if bar.contains(box.center())}) == 1
+        check_steps = steps(inside)
+        assert all(least <= step <= pitch for step in check_steps)
+
+        # one end joins a horizontal bar, whose nearest contact is the first neighbour
+        below = bar.bottom < frame.height() // 2
+        joined = [box.center() for box in contacts
+                  if (box.center().y < guard if below else box.center().y > frame.top - guard)]
+        first = db.Point(bar.center().x, inside[0] if below else inside[-1])
+        nearest = min(first.distance(point) for point in joined)
+        assert least <= nearest <= pitch
+
+        # the other end is free
+        free = bar.top - inside[-1] if below else inside[0] - bar.bottom
+        assert (rules.cnt // 2 + rules.cnt_act) * GRID_NM <= free <= end
+
+
+def test_stem_example():
+    # the row tap's well bar: 1.22 um from the top bar's contact line to its free end
+    assert draw._stem_contacts("bar", 244, 100, 92, 50, 15, 68, 0.005) == [68, 136, 204]
+
+
+def test_stem_steps_in_both_orders_of_the_limits():
+    # the shorter of the join diagonal's limit and the pitch bounds every step
+    for first, pitch in ((92, 100), (100, 92)):
+        centres = draw._stem_contacts("bar", 596, pitch, first, 50, 15, 68, 0.005)
+        assert max(steps([0] + centres)) <= 92
+        assert 596 - centres[-1] == 50
+
+
+def test_stem_with_no_count():
+    with pytest.raises(DrawError, match=r"bar: no count of contacts fits a 0\.400 um bar"):
+        draw._stem_contacts("bar", 80, 100, 92, 50, 15, 68, 0.005)
 
 
 # spreading helper, in grid steps

@@ -1,0 +1,15 @@
+# both bars narrower than the guard width, the substrate bar more so
+base = "dice.toml"
+
+[expect]
+guard_ring_width = ["FAIL", 0.350, "ptap bar"]
+
+[bar.ptap]
+box = [0, 0, 6500, 350]
+line = 175
+contacts = [250, 750, 1250, 1750, 2250, 2750, 3250, 3750, 4250, 4750, 5250, 5750, 6250]
+
+[bar.ntap]
+box = [0, 4685, 6500, 5040]
+line = 4860
+contacts = [250, 750, 1250, 1750, 2250, 2750, 3250, 3750, 4250, 4750, 5250, 5750, 6250]
