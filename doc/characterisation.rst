@@ -65,6 +65,98 @@ The logic check of the read bitlines
 
 In the steps with RWL low, the sign-off's logic check pulls RBL and RBL_B to the same rail at once to show that the cell does not drive them. The fixture's pair holds one of them against such a pull, so those items fail at every corner and stand open in ``signoff/pending`` as tool rows. The ``bit_read_logic`` bench stands in. Its four spec rows hold the driven levels with RWL high after a write, a read and a write-through, and pull one bitline at a time with RWL low, through 5 kohm, to each rail, which the pair follows only when the cell has let go. All four pass at tt, ss and ff.
 
+Write benches
+-------------
+
+Two benches of our own hold the write port to spec rows in ``signoff/slices.benches.toml``, beside the parked-bitline benches of design review L1. Like those, they drive WBL and WBL_B from ideal sources, start each instance in its state with ``.ic`` (the DICE has no power-up state) and run at tt, ss and ff, each at -40 C and 125 C.
+
+``benches/bit_write_pulse.sp`` finds the least WWL pulse that writes the cell, measured between the two 50% crossings. One instance holds 0 and is written with 1, another holds 1 and is written with 0, and each has its own WWL source, so one transient serves both searches. A control script in the deck tries 12 ps and 2 ns first and then halves the range ten times, to 1.9 ps, changing the widths with ``alterparam`` and ``reset``. A try counts as a write when both node pairs (X0 with X1 and X2 with X3) hold the new value to 90% of VDD 1.5 ns after WWL falls, so a write that is still resolving then counts as none. The figures ``least_d0`` and ``least_d1`` are the least widths in ps for the cell that held 0 and the one that held 1. When 12 ps already writes or 2 ns does not, the deck says which and prints ``unbracketed`` in place of the number, and the row fails. The WWL edges are 10 ps. With the 50 ps edges of the parked benches, the least pulse on the schematic at tt was between 54 and 58 ps, so the figure would have measured the edge rather than the cell.
+
+Both rows are held to at most 500 ps. The shortest pulse the block gives is the 2 ns of design review L1, and 500 ps leaves it four times the width the cell needs. That margin is for what the bench leaves out: the wordline's RC, its 50 to 150 ps edges and the write driver's resistance. The extracted cell needs about 1.5 times the schematic's width (76.1 against 50.8 ps at ss and 125 C, from the same command with ``--schematic``).
+
+``benches/bit_write_same_data.sp`` writes the value each cell already holds. WWL is high for 5 ns (50% at 0.5 and 5.5 ns, 50 ps edges), the low half of a 10 ns clock, with WBL and WBL_B at the stored value. We measure the following figures for D=0 (``_d0``) and D=1 (``_d1``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 55 20
+
+   * - figure
+     - what it is
+     - limit
+   * - ``hold``
+     - the lesser of the two node-pair differentials 1.9 ns after WWL falls, in V
+     - at least 0.9 V
+   * - ``low``
+     - the highest low node from the start of the WWL rise to 0.1 ns after its fall ends, as a share of VDD
+     - at most 0.1
+   * - ``high``
+     - the lowest high node over the same window, as a share of VDD
+     - at least 0.9
+
+The hold limit is that of the parked rows. Each bitline drives its nodes toward the rail they already hold, so only the coupling of the WWL edges moves them. The low nodes peak on the rise and the high nodes dip on the fall. 10% of VDD from either rail is still a full logic level and stays far from the 0.45 V or more at which both low nodes of a parked cell are lost. X1 moves the most in both directions, because the drawn cell couples it to WWL with 0.30 fF against 0.03 to 0.04 fF on the other three nodes.
+
+The values below are from ``signoff sim signoff/slices.toml bit_write_same_data bit_write_pulse --corner tt,ss,ff -j 3`` on the extracted cell, and ``signoff run signoff/slices.toml --only spec`` gave the same. Every row passes. The hold figures are within 0.1 mV of VDD at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - least_d0 (ps)
+     - least_d1 (ps)
+     - low_d0
+     - low_d1
+     - high_d0
+     - high_d1
+   * - tt
+     - -40 C
+     - 46.9
+     - 46.9
+     - 0.010
+     - 0.021
+     - 0.956
+     - 0.982
+   * - tt
+     - 125 C
+     - 50.8
+     - 50.8
+     - 0.013
+     - 0.026
+     - 0.950
+     - 0.979
+   * - ss
+     - -40 C
+     - 74.1
+     - 76.1
+     - 0.014
+     - 0.028
+     - 0.943
+     - 0.976
+   * - ss
+     - 125 C
+     - 76.1
+     - 76.1
+     - 0.017
+     - 0.033
+     - 0.937
+     - 0.973
+   * - ff
+     - -40 C
+     - 33.4
+     - 33.4
+     - 0.009
+     - 0.017
+     - 0.968
+     - 0.986
+   * - ff
+     - 125 C
+     - 37.2
+     - 39.2
+     - 0.011
+     - 0.022
+     - 0.962
+     - 0.984
+
 Figures the sign-off does not simulate
 --------------------------------------
 
