@@ -13,6 +13,7 @@ import klayout.db as db
 
 from .. import template as template_module
 from ..kit import Kit, KitError
+from .gds import GdsError, read_flat
 
 # Nets are traced as the kit's LVS joins them: diffusion and poly through Cont to Metal1,
 # and each metal through its via to the next.
@@ -117,26 +118,11 @@ class Drawing:
 
 
 def read(path, kit, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise HardeningError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise HardeningError(f"{path}: cannot read the GDS ({str(error).splitlines()[0]})") from None
-    if cell_name is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(cell.name for cell in tops) or "none"
-            raise HardeningError(f"{path}: expected one top cell, found {names}")
-        top = tops[0]
-    else:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise HardeningError(f"{path}: no cell {cell_name}")
-    layout.flatten(top.cell_index(), -1, True)
-    return Drawing(path, kit, top.name, layout, top)
+        layout, top = read_flat(path, cell_name)
+    except GdsError as error:
+        raise HardeningError(str(error)) from None
+    return Drawing(Path(path), kit, top.name, layout, top)
 
 
 def tile(drawing, columns, rows):
@@ -436,7 +422,11 @@ def guard_width(drawing, regions, limit_um):
     for kind, polygon, bars in regions:
         pairs = db.Region(polygon).width_check(polygon.bbox().width() + polygon.bbox().height(), False,
                                                db.Metrics.Projection)
-        width = min(pair.distance() for pair in pairs.each())
+        widths = [pair.distance() for pair in pairs.each()]
+        if not widths:
+            raise HardeningError(f"{drawing.path}: {drawing.subject}: no width measured on the {kind} region "
+                                 f"{polygon.bbox()}")
+        width = min(widths)
         name = bars[0].name(drawing.dbu) if len(bars) == 1 else \
             f"{kind} region of {len(bars)} bars around ({polygon.bbox().center().x * drawing.dbu:.3f}, " \
             f"{polygon.bbox().center().y * drawing.dbu:.3f})"

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..kit import Kit, KitError
+from .gds import GdsError, read_flat
 
 # Tie diffusion and connections follow the kit's LVS derivations. An ntap is Activ
 # without pSD under NWell and a ptap is Activ with pSD outside NWell, neither under
@@ -25,31 +26,6 @@ class Ties:
     contacts: int
     area_um2: float
     unjoined: int
-
-
-def _read(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise TiesError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TiesError(f"{path}: cannot read the GDS ({str(error).splitlines()[0]})") from None
-    if cell_name is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(cell.name for cell in tops) or "none"
-            raise TiesError(f"{path}: expected one top cell, found {names} (name one with --cell)")
-        top = tops[0]
-    else:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise TiesError(f"{path}: no cell {cell_name}")
-
-    # Labels in subcells are read only from a flat copy, so the cell is flattened first.
-    layout.flatten(top.cell_index(), -1, True)
-    return layout, top
 
 
 class Tracer:
@@ -83,7 +59,10 @@ def measure(path, supplies, cell_name=None, kit=None, netlist=None):
         kit = kit or Kit()
     except KitError as error:
         raise TiesError(f"{path}: {error}") from None
-    layout, top = _read(path, cell_name)
+    try:
+        layout, top = read_flat(path, cell_name)
+    except GdsError as error:
+        raise TiesError(str(error)) from None
     if netlist is not None:
         ports = _ports(netlist, top.name)
         for supply in sorted(set(supplies.values())):

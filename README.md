@@ -11,7 +11,7 @@ make check    # run the tests, build every slice and run the sign-off
 
 The default template is `templates/sg13g2.toml`, and every built view goes under `build/`. `make` creates the virtual environment it needs, and `make slices` fails when any slice fails to build. One slice can be built on its own, for example `.venv/bin/gusset build gus_bit1r1w`. `gusset place gus_bit1r1w` solves the bit cell without writing its views, and `doc/generator.rst` describes the model, its options and every rule it holds.
 
-`make char` extracts the bit cell with `signoff extract`, characterises it at tt, ss and ff into `build/lib/CORNER/gusset_CORNER.lib` (`gusset char gus_bit1r1w --jobs N`, two jobs unless `JOBS` says otherwise) and then writes `build/verilog/gus_bit1r1w.v`, whose specify values come from that Liberty (`gusset verilog gus_bit1r1w`). `doc/characterisation.rst` describes the fixture, the arcs, the grids and their reasons. `make views` copies the built LEF, Liberty and Verilog into `lef/`, `liberty/` and `verilog/`, where the sign-off's rebuilt check compares them with the build. CI runs `.ci/run`, which installs what these commands need and then calls `make check` (the slices, the characterisation, the tests and the sign-off, in that order).
+`make hardening` measures the hardening rules again on every drawn slice and on tiles of the bit cell and the taps, from the GDS and the template alone (`doc/hardening.rst`), and fails on any miss. `make char` extracts the bit cell with `signoff extract`, characterises it at tt, ss and ff into `build/lib/CORNER/gusset_CORNER.lib` (`gusset char gus_bit1r1w --jobs N`, two jobs unless `JOBS` says otherwise) and then writes `build/verilog/gus_bit1r1w.v`, whose specify values come from that Liberty (`gusset verilog gus_bit1r1w`). `doc/characterisation.rst` describes the fixture, the arcs, the grids and their reasons. `make views` copies the built LEF, Liberty and Verilog into `lef/`, `liberty/` and `verilog/`, where the sign-off's rebuilt check compares them with the build. CI runs `.ci/run`, which installs what these commands need and then calls `make check` (the slices, the hardening checker, the characterisation, the tests and the sign-off, in that order).
 
 ## Tools
 
@@ -36,15 +36,15 @@ The default template is `templates/sg13g2.toml`, and every built view goes under
 | `lef/`, `liberty/`, `verilog/` | committed copies of generated views, each headed by a line naming its generator |
 | `signoff/` | sign-off configurations and the pending list |
 | `tests/` | pytest tests, with inputs in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | the generator (`doc/generator.rst`), the design review table (`doc/design_review.rst`), datasheets and studies |
+| `doc/` | the generator (`doc/generator.rst`), the hardening checker (`doc/hardening.rst`), characterisation (`doc/characterisation.rst`), the design review table (`doc/design_review.rst`), datasheets and studies |
 | `.ci/run` | the CI entry point |
 | `build/` | everything the build writes, never committed |
 
 ## Status
 
-The bit cell `gus_bit1r1w` and the three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated, and the bit cell is characterised. In `signoff run signoff/slices.toml` the bit cell passes drc, lvs, pex, lef and original, liberty and arcs at tt, ss and ff, rebuilt for its LEF, Liberty and Verilog, the eight parked-bitline spec rows (WWL pulses of 5 ns and 2 ns) and the four read-port rows of `benches/bit_read_logic.sp` on its extracted netlist. Its logic items pass for the write port, and those of RBL and RBL_B stand open as tool rows: in the steps with RWL low the logic check pulls both bitlines to one rail at once, which the fixture's restorer pair cannot follow, and the read-port rows stand in (`doc/characterisation.rst`). The taps pass drc, lvs, pex and lef, and each tap's tie bench stands in for its logic item. That bench (`gusset.check.ties`) traces the ntap and ptap on the GDS to the labelled rails, and twelve spec rows bind its contact counts, tie areas and unjoined pieces. The `pitch_too_small` and `stale_lef` faults are caught. The run ends in SIGNOFF OPEN, which is not a sign-off, with only the logic items of RBL and RBL_B open.
+The bit cell `gus_bit1r1w` and the three tap slices (`gus_tap_row`, `gus_tap_column`, `gus_tap_corner`) are generated, and the bit cell is characterised. In `signoff run signoff/slices.toml` the bit cell passes drc, lvs, pex, lef and original, liberty and arcs at tt, ss and ff, rebuilt for its LEF, Liberty and Verilog, the eight parked-bitline spec rows (WWL pulses of 5 ns and 2 ns), the four read-port rows of `benches/bit_read_logic.sp` and the eight write rows of `benches/bit_write_pulse.sp` and `benches/bit_write_same_data.sp` on its extracted netlist. The least WWL pulse that writes the cell is 76.1 ps at worst (ss), against a limit of 500 ps. Its logic items pass for the write port, and those of RBL and RBL_B stand open as tool rows: in the steps with RWL low the logic check pulls both bitlines to one rail at once, which the fixture's restorer pair cannot follow, and the read-port rows stand in (`doc/characterisation.rst`). The taps pass drc, lvs, pex and lef, and each tap's tie bench stands in for its logic item. That bench (`gusset.check.ties`) traces the ntap and ptap on the GDS to the labelled rails, and twelve spec rows bind its contact counts, tie areas and unjoined pieces. The hardening checker passes on every slice and tile. The `pitch_too_small` and `stale_lef` faults are caught, and so are the checker's three faults (`node_spacing_inside`, `guard_contact_inner`, `guard_contact_end`). The run ends in SIGNOFF OPEN, which is not a sign-off, with only the logic items of RBL and RBL_B open.
 
-The bit cell is drawn at the template's 5.28 by 5.04 um. Its LEF is that size, 26.61 um2, against 30.84 um2 for the kit's unhardened sg13g2_dlhq_1 latch (8.16 by 3.78 um in the kit's LEF), 14% less. The sign-off run's area figure for the cell, 30.586 um2, is the box around every drawn layer, which includes the NWell and pSD that reach past the cell's edges to merge with its neighbours'. Every sensitive pair keeps at least the 2.0 um node spacing: X0 with X2 and X1 with X3 at exactly 2.000 um, and the mixed pairs at 2.46 to 4.07 um (`build/place/gus_bit1r1w.json` of `gusset build` at commit d5ba265; `tests/test_build.py` measures two pairs again on the GDS).
+The bit cell is drawn at the template's 5.28 by 5.04 um. Its LEF is that size, 26.61 um2, against 30.84 um2 for the kit's unhardened sg13g2_dlhq_1 latch (8.16 by 3.78 um in the kit's LEF), 14% less. The sign-off run's area figure for the cell, 30.586 um2, is the box around every drawn layer, which includes the NWell and pSD that reach past the cell's edges to merge with its neighbours'. Every sensitive pair keeps at least the 2.0 um node spacing: X0 with X2 and X1 with X3 at exactly 2.000 um, and the mixed pairs at 2.46 to 4.07 um (`build/place/gus_bit1r1w.json` of `gusset build` at commit d5ba265). The hardening checker measures all six pairs again on the GDS with the same result, and `tests/test_build.py` computes them a third way from the drawn boxes.
 
 These figures are from runs at commit d5ba265 (the rules-only one at 791072e, with the same model), each on one core of the 8-core session machine:
 
@@ -100,12 +100,12 @@ CI must finish within 60 minutes on a machine with two cores. Simulation with th
 
 | step | budget on two cores | measured wall time | cores | run that measured it |
 |---|---|---|---|---|
-| installs | 2 min | 20 s | 2 | `.ci/run` on a clean clone of commit 23c7366 beside a copy of shared/, with an empty HOME, held to two cores of the otherwise idle 8-core session machine with taskset; 466 s in all, exit 0 |
-| unit tests and solver proofs | 3 min | 2 min 36 s (453 tests, 155 s); the longest test is the bit cell's rules-only proofs at 4.59 and 4.585 um, which run side by side and took 106 s in an earlier run in the working copy | 2 | the same run |
-| build and extract every slice and the array | 3 min | 13 s for `make slices`; `signoff extract signoff/slices.toml gus_bit1r1w` about 2 s, inside the characterisation row; the array is not built yet | 2 | the same run |
-| characterise four slices at three corners | 14 min | 81 s for `make char` on the bit cell (77.7 s for `gusset char --jobs 2`, 155 s of ngspice process time over 27 arcs, 12 to 16 s for the longest, which are the read arc and the setup and hold searches); one transient point takes about 0.26 s at ss, and an ngspice process spends 0.23 s loading the models. The other three slices are projected below. | 2 | the same run |
+| installs | 2 min | 21 s | 2 | `.ci/run` on a clean clone of commit 45db039 beside a copy of shared/, with an empty HOME, held to two cores of the 8-core session machine with taskset; 641 s in all, exit 0 |
+| unit tests and solver proofs | 3 min | 3 min 16 s (506 tests, 196 s), over the budget; the longest test is the bit cell's rules-only proofs at 4.59 and 4.585 um, which run side by side and took 106 s in an earlier run in the working copy | 2 | the same run |
+| build and extract every slice and the array | 3 min | 17 s for `make slices` and 1 s for `make hardening` (the checker on four slices and three tiles); `signoff extract signoff/slices.toml gus_bit1r1w` about 2 s, inside the characterisation row; the array is not built yet | 2 | the same run |
+| characterise four slices at three corners | 14 min | 109 s for `make char` on the bit cell in the run at 45db039, and 81 s in the run at 23c7366 (77.7 s for `gusset char --jobs 2`, 155 s of ngspice process time over 27 arcs, 12 to 16 s for the longest, which are the read arc and the setup and hold searches); one transient point takes about 0.26 s at ss, and an ngspice process spends 0.23 s loading the models. The other three slices are projected below. | 2 | the same run |
 | array timing model | 1 min | not run yet | | |
-| `signoff run signoff/slices.toml`, with faults | 10 min | 3 min 16 s, of which 142 s are the two faults (`pitch_too_small` is its rules-only proof, `stale_lef` a rebuilt check) | 2 | the same run |
+| `signoff run signoff/slices.toml`, with faults | 10 min | 4 min 57 s, of which 189 s are the five faults (`pitch_too_small` is its rules-only proof, `stale_lef` a rebuilt check, and the three checker faults each rebuild the bit cell and run the checker) and 106 s the 32 spec rows | 2 | the same run |
 | `signoff run signoff/rf16x8.toml`, with short-window benches | 8 min | not run yet | | |
 | OpenROAD flow of the block | 4 min | not run yet | | |
 | `signoff run signoff/regfile.toml` | 5 min | not run yet | | |
