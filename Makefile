@@ -76,8 +76,10 @@ test: $(VENV)
 	echo "test: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The sign-off takes the slices as built, and reports a slice without a layout against its pending rows.
+# The verdict prints only a count of faults, so each fault's line is printed from the report.
 signoff: $(VENV)
 	@start=$$(date +%s); signoff run signoff/slices.toml; status=$$?; \
+	$(PYTHON) -c 'import json; [print("fault", item["name"], item["status"] + ":", item["text"]) for item in json.load(open("build/signoff/slices/report.json"))["checks"]["faults"]["items"]]' || status=1; \
 	echo "signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:

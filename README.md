@@ -100,12 +100,12 @@ CI must finish within 60 minutes on a machine with two cores. Simulation with th
 
 | step | budget on two cores | measured wall time | cores | run that measured it |
 |---|---|---|---|---|
-| installs | 2 min | 21 s | 2 | `.ci/run` on a clean clone of commit 45db039 beside a copy of shared/, with an empty HOME, held to two cores of the 8-core session machine with taskset; 641 s in all, exit 0 |
-| unit tests and solver proofs | 3 min | 3 min 16 s (506 tests, 196 s), over the budget; the longest test is the bit cell's rules-only proofs at 4.59 and 4.585 um, which run side by side and took 106 s in an earlier run in the working copy | 2 | the same run |
-| build and extract every slice and the array | 3 min | 17 s for `make slices` and 1 s for `make hardening` (the checker on four slices and three tiles); `signoff extract signoff/slices.toml gus_bit1r1w` about 2 s, inside the characterisation row; the array is not built yet | 2 | the same run |
-| characterise four slices at three corners | 14 min | 109 s for `make char` on the bit cell in the run at 45db039, and 81 s in the run at 23c7366 (77.7 s for `gusset char --jobs 2`, 155 s of ngspice process time over 27 arcs, 12 to 16 s for the longest, which are the read arc and the setup and hold searches); one transient point takes about 0.26 s at ss, and an ngspice process spends 0.23 s loading the models. The other three slices are projected below. | 2 | the same run |
+| installs | 2 min | 20 s | 2 | `.ci/run` on a clean clone of commit d98d68a beside a copy of shared/, with an empty HOME, held to two cores of the 8-core session machine with taskset; 766 s in all, exit 0. A run at 45db039 an hour earlier took 641 s, and the step times below vary by up to a quarter between such runs on this machine |
+| unit tests and solver proofs | 3 min | 4 min 0 s (506 tests, 240 s; 196 s at 45db039), over the budget. The bit cell's rules-only proofs at 4.59 and 4.585 um, which run side by side, take 136 s of it (`pytest --durations` on two other cores of the same machine), and the tests added for the hardening checker take about 3 s | 2 | the same run |
+| build and extract every slice and the array | 3 min | 18 s for `make slices` and 2 s for `make hardening` (the checker on four slices and three tiles); `signoff extract signoff/slices.toml gus_bit1r1w` about 2 s, inside the characterisation row; the array is not built yet | 2 | the same run |
+| characterise four slices at three corners | 14 min | 130 s for `make char` on the bit cell in the run at d98d68a, 109 s in the run at 45db039 and 81 s in the run at 23c7366 (77.7 s for `gusset char --jobs 2`, 155 s of ngspice process time over 27 arcs, 12 to 16 s for the longest, which are the read arc and the setup and hold searches); one transient point takes about 0.26 s at ss, and an ngspice process spends 0.23 s loading the models. The other three slices are projected below. | 2 | the same run |
 | array timing model | 1 min | not run yet | | |
-| `signoff run signoff/slices.toml`, with faults | 10 min | 4 min 57 s, of which 189 s are the five faults (`pitch_too_small` is its rules-only proof, `stale_lef` a rebuilt check, and the three checker faults each rebuild the bit cell and run the checker) and 106 s the 32 spec rows | 2 | the same run |
+| `signoff run signoff/slices.toml`, with faults | 10 min | 5 min 56 s, of which 232 s are the five faults (`pitch_too_small` is its rules-only proof, `stale_lef` a rebuilt check, and the three checker faults each rebuild the bit cell and run the checker) | 2 | the same run |
 | `signoff run signoff/rf16x8.toml`, with short-window benches | 8 min | not run yet | | |
 | OpenROAD flow of the block | 4 min | not run yet | | |
 | `signoff run signoff/regfile.toml` | 5 min | not run yet | | |
