@@ -1,7 +1,7 @@
 Hardening checker
 =================
 
-The placement model holds the hardening rules while it solves, so a slice that builds should meet them. The checker measures them again on the GDS that the drawing step wrote, with klayout.db regions and nothing else. It imports nothing from ``gusset/place.py`` or ``gusset/channel.py`` and reads none of their output. Its limits are the template's (``node_spacing``, ``guard_ring_width``, ``guard_ring_contact_pitch`` and ``guard_ring_end_contact``), and its layer numbers are the kit's, read from the kit's layer table. A bug in the solver, in the drawing or in a hand edit of either therefore shows up as a measured miss.
+The placement model holds the hardening rules while it solves, so a slice that builds should meet them. The checker measures them again on the GDS that the drawing step wrote, with klayout.db regions and nothing else. It imports nothing from ``gusset/place.py`` or ``gusset/channel.py`` and reads none of their output. Its limits are the template's (``node_spacing``, ``guard_ring_width``, ``guard_ring_contact_pitch`` and ``guard_ring_end_contact``), and its layer numbers are the kit's, read from the kit's layer table. A bug in the solver or in the drawing therefore shows up as a measured miss.
 
 Running it
 ----------
@@ -55,7 +55,7 @@ The guard rules run on the slice alone and again on its tile, where the bars of 
 Results
 -------
 
-The figures below are from ``make hardening`` on the slices built by ``make slices`` in the working copy of the commit that added this document, and the CI log prints the same table on every run.
+The figures below are from ``make hardening`` in the clean-clone CI run at commit d98d68a, whose log prints the same lines on every run.
 
 .. list-table::
    :header-rows: 1
