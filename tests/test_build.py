@@ -90,7 +90,6 @@ def test_lef_size_is_the_template_pitch_and_height(built):
     assert (float(size[1]), float(size[2])) == (template.um("bit_pitch"), template.um("slice_height"))
 
 
-
 def test_checker_node_spacing_against_drawn_boxes(built, kit):
     """Second calculation: every sensitive pair from the drawn boxes against the hardening checker."""
     work, layout = built

@@ -31,3 +31,23 @@ def read_flat(path, cell_name=None):
             raise GdsError(f"{path}: no cell {cell_name}")
     layout.flatten(top.cell_index(), -1, True)
     return layout, top
+
+
+# the kit's metal stack above Metal1, each metal joined to the next through its via
+UPPER_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+
+
+def join_stack(l2n, metal1, layer):
+    """Connect Metal1 up to TopMetal2 in a LayoutToNetlist; layer(name) makes each layer's region.
+
+    Returns the metals, Metal1 first.
+    """
+    metals = [metal1] + [layer(name) for name in UPPER_METALS]
+    vias = [layer(name) for name in VIAS]
+    for region in metals + vias:
+        l2n.connect(region)
+    for lower, via, upper in zip(metals, vias, metals[1:]):
+        l2n.connect(lower, via)
+        l2n.connect(via, upper)
+    return metals

@@ -13,12 +13,7 @@ import klayout.db as db
 
 from .. import template as template_module
 from ..kit import Kit, KitError
-from .gds import GdsError, read_flat
-
-# Nets are traced as the kit's LVS joins them: diffusion and poly through Cont to Metal1,
-# and each metal through its via to the next.
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+from .gds import GdsError, join_stack, read_flat
 
 RULES = ("node_spacing", "guard_ring_width", "guard_ring_contact_pitch", "guard_ring_end_contact",
          "straight_gates")
@@ -219,16 +214,14 @@ def storage_diffusions(drawing, nodes):
     diffusion = layer("Activ") - poly
     l2n.register(diffusion, "diffusion")
     contacts = layer("Cont")
-    metals = [layer(name) for name in METALS]
-    vias = [layer(name) for name in VIAS]
-    for region in [diffusion, poly, contacts, *metals, *vias]:
+
+    # joined as the kit's LVS joins them
+    metals = join_stack(l2n, layer("Metal1"), layer)
+    for region in [diffusion, poly, contacts]:
         l2n.connect(region)
     l2n.connect(diffusion, contacts)
     l2n.connect(poly, contacts)
     l2n.connect(contacts, metals[0])
-    for lower, via, upper in zip(metals, vias, metals[1:]):
-        l2n.connect(lower, via)
-        l2n.connect(via, upper)
     l2n.extract_netlist()
 
     # a label names the net of the first conductor under it

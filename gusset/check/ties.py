@@ -8,13 +8,11 @@ from pathlib import Path
 import klayout.db as db
 
 from ..kit import Kit, KitError
-from .gds import GdsError, read_flat
+from .gds import GdsError, join_stack, read_flat
 
 # Tie diffusion and connections follow the kit's LVS derivations. An ntap is Activ
 # without pSD under NWell and a ptap is Activ with pSD outside NWell, neither under
 # GatPoly. Nets take their names from Metal1 text (8/25) only.
-CONDUCTORS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
 
 class TiesError(Exception):
@@ -94,16 +92,12 @@ def measure(path, supplies, cell_name=None, kit=None, netlist=None):
         l2n.register(region, kind)
 
     # connectivity
-    metals = [metal1] + [drawn(name) for name in CONDUCTORS[1:]]
-    vias = [drawn(name) for name in VIAS]
-    for region in [cont, *ties.values(), *metals, *vias]:
+    join_stack(l2n, metal1, drawn)
+    for region in [cont, *ties.values()]:
         l2n.connect(region)
     for region in ties.values():
         l2n.connect(region, cont)
     l2n.connect(cont, metal1)
-    for lower, via, upper in zip(metals, vias, metals[1:]):
-        l2n.connect(lower, via)
-        l2n.connect(via, upper)
     l2n.connect(metal1, labels)
     l2n.extract_netlist()
 
