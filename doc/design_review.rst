@@ -212,3 +212,8 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - medium
      - The latch's restore time and restored level are the specification at ss and sf at -40 C, and the Wp/Wn study's choice must hold the sf result.
      - The CPL level bench at sf and the Wp/Wn study. Not built yet (``brief:bench:cpl_level_sf_fs``, ``brief:study:wp_wn``).
+   * - M1
+     - With WWL, WBL or WBL_B unknown, the bit cell's Verilog model kept its stored value where one resolution writes another.
+     - medium
+     - The model stores x wherever two resolutions of the unknown inputs differ.
+     - ``tests/test_verilog_unknown.py``
