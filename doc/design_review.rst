@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found so far in the gusset design. The O, L and B rows come from the first design review, which looked at ordinary operation, at limits and mode changes, and at the CI budget. The R rows are six further cases from a second reading of the design, in which nothing was simulated. The G rows come from the review of the two-stage generator (a z3 placement stage and a CP-SAT routing stage), with G6 from a routing experiment after that review and G7 from reading the routing stage's trees while looking for a floorplan that routes. That routing stage is retired, and its rows now name what holds the case in the gate-matrix generator. The H rows come from the review of the gate-matrix style, with H6 found by reading the sign-off command's help and H7 by a schematic probe, and the J rows from the review of the read path and the CPL margin. Each row gives the case, its severity, the fix the design now carries (or the reason it has none) and the test or sign-off run that covers it. A row stays after its fix lands, so that the last column always names the check that would fail if the case came back. Where the covering part is not built yet, the cell says so and gives its key in ``signoff/pending``, which CI prints on every run.
+This table holds every failing case found so far in the gusset design. The O, L and B rows come from the first design review, which looked at ordinary operation, at limits and mode changes, and at the CI budget. The R rows are six further cases from a second reading of the design, in which nothing was simulated. The G rows come from the review of the two-stage generator (a z3 placement stage and a CP-SAT routing stage), with G6 from a routing experiment after that review and G7 from reading the routing stage's trees while looking for a floorplan that routes. That routing stage is retired, and its rows now name what holds the case in the gate-matrix generator. The H rows come from the review of the gate-matrix style, with H6 found by reading the sign-off command's help and H7 by a schematic probe, and the J rows from the review of the read path and the CPL margin. The M rows are cases filed as issues against the built parts. Each row gives the case, its severity, the fix the design now carries (or the reason it has none) and the test or sign-off run that covers it. A row stays after its fix lands, so that the last column always names the check that would fail if the case came back. Where the covering part is not built yet, the cell says so and gives its key in ``signoff/pending``, which CI prints on every run.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,8 @@ This table holds every failing case found so far in the gusset design. The O, L 
      - medium
      - The model stores x wherever two resolutions of the unknown inputs differ.
      - ``tests/test_verilog_unknown.py``
+   * - M2
+     - The DICE document claimed single-node immunity unconditionally, but with WWL high on parked bitlines one struck node can flip the cell.
+     - low
+     - The claim is now limited to WWL low.
+     - No check. No bench strikes with WWL high.

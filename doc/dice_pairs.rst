@@ -1,7 +1,7 @@
 DICE strike pairs
 =================
 
-The bit cell ``gus_bit1r1w`` stores D on X0 and X2 and D_B on X1 and X3. Each node Xi is pulled up by MPi, whose gate is X(i-1), and pulled down by MNi, whose gate is X(i+1), with indices taken modulo 4. A charge collected on one node cannot flip the cell, because the two nodes that drive it keep their values and pull it back.
+The bit cell ``gus_bit1r1w`` stores D on X0 and X2 and D_B on X1 and X3. Each node Xi is pulled up by MPi, whose gate is X(i-1), and pulled down by MNi, whose gate is X(i+1), with indices taken modulo 4. While WWL is low, a charge collected on one node cannot flip the cell, because the two nodes that drive it keep their values and pull it back. While WWL is high with the write bitlines parked high, the access devices pull the floating low nodes up, and a charge on one node can flip the cell. The pairs below are for WWL low.
 
 In each state only the drain of the transistor that is off can collect charge that matters. A low node is hit at its pMOS drain, where the strike can only raise it, and a high node at its nMOS drain, where the strike can only lower it. The nMOS drain of Xi is one diffusion with the drain of the access device MAi, so both count as the nMOS drain of Xi. With the cell holding X0 X1 X2 X3 = 0 1 0 1, the sensitive junctions are the pMOS drains of X0 and X2 and the nMOS drains of X1 and X3. In the state 1 0 1 0 they are the other four.
 
@@ -23,7 +23,7 @@ The nMOS drain of Xi and the pMOS drain of X(i+1) need no spacing.
 Simulation
 ----------
 
-The deck ``benches/dice_pair_strike.sp`` holds one copy of the cell for each case, so a single transient serves all cases of a step. Each struck junction gets a double-exponential current
+The deck ``benches/dice_pair_strike.sp`` holds one copy of the cell for each case, so a single transient serves all cases of a step. Every case runs with WWL and RWL low, the write bitlines parked high and the read bitlines at VDD. Each struck junction gets a double-exponential current
 
 .. math::
 

@@ -50,7 +50,7 @@ Guard-ring contact pitch and end contact
 Straight gates
    Every piece of GatPoly over Activ must be one rectangle that crosses its diffusion from the lower edge to the upper one, so a jog or a gate that stops inside the diffusion is counted. The limit is zero such gates.
 
-The guard rules run on the slice alone and again on its tile, where the bars of neighbours merge and the steps across each abutment are measured (design review G2 and H5). Node spacing and straight gates run on the slice alone, because each cell of a tile is its own DICE, and a pair in two different cells cannot flip either of them.
+The guard rules run on the slice alone and again on its tile, where the bars of neighbours merge and the steps across each abutment are measured (design review G2 and H5). Node spacing and straight gates run on the slice alone, because each cell of a tile is its own DICE, and while WWL is low a pair in two different cells cannot flip either of them.
 
 Results
 -------
